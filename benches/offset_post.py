@@ -1,0 +1,50 @@
+"""Trip points of the offset bench, before and after calibration."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+COLUMNS = ["v(vdd)", "v(rail)", "v(flag)", "v(ph0)", "v(ph1)", "v(xana.clkc)", "v(xana.inp)", "v(xana.inn)"]
+REFERENCE_V = 0.85
+
+
+def trip_points(table):
+    """Trip points of the pre-trim and post-trim searches, at the comparator input and on the rail."""
+    time = table["time"]
+    vdd = table["v(vdd)"][-1]
+    clock = measure.crossings(time, table["v(xana.clkc)"], vdd / 2)
+    deciding, judged = clock[:-1], clock[1:]
+    phase = (measure.sample(time, table["v(ph0)"], deciding) > 0.5) + 2 * (measure.sample(time, table["v(ph1)"], deciding) > 0.5)
+    positive = measure.sample(time, table["v(flag)"], judged) < vdd / 2
+    overdrive = measure.sample(time, table["v(xana.inp)"] - table["v(xana.inn)"], deciding)
+    rail = measure.sample(time, table["v(rail)"], deciding) / 2 - REFERENCE_V
+    figures = {}
+    for number, name in ((1, "pretrim"), (2, "residual")):
+        inside = phase == number
+        if np.count_nonzero(inside) < 20:
+            raise measure.MeasureError(f"the {name} search holds {np.count_nonzero(inside)} decisions")
+        figures[name] = measure.trip_point(overdrive[inside], positive[inside])[0]
+        figures[name + "_rail"] = measure.trip_point(rail[inside], positive[inside])[0]
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = trip_points(measure.read_table(folder / "offset.txt", COLUMNS))
+    except measure.MeasureError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    print(f"pretrim_mv = {figures['pretrim'] * 1e3:.3f}")
+    print(f"residual_mv = {abs(figures['residual']) * 1e3:.3f}")
+    print(f"pretrim_rail_mv = {figures['pretrim_rail'] * 1e3:.3f}")
+    print(f"residual_rail_mv = {abs(figures['residual_rail']) * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+"""Average power of the slice after DONE."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+COLUMNS = ["v(vdd)", "v(done)", "v(xdut.xana.clkc)", "v(rail_src)", "v(vref_src)", "i(vdd)", "i(vrail)", "i(vref)"]
+SUPPLIES = [("v(vdd)", "i(vdd)"), ("v(rail_src)", "i(vrail)"), ("v(vref_src)", "i(vref)")]
+SKIPPED_EDGES = 2
+CYCLES = 20
+
+
+def average_power(table):
+    """Power drawn from every supply over whole cycles, from the third clock edge after DONE."""
+    time = table["time"]
+    vdd = table["v(vdd)"][-1]
+    done = measure.crossings(time, table["v(done)"], vdd / 2)
+    if done.size != 1:
+        raise measure.MeasureError(f"DONE rose {done.size} times, not once")
+    clock = measure.crossings(time, table["v(xdut.xana.clkc)"], vdd / 2)
+    after = clock[clock > done[0]]
+    if after.size < SKIPPED_EDGES + CYCLES + 1:
+        raise measure.MeasureError(f"only {after.size} clock edges after DONE")
+    start, stop = after[SKIPPED_EDGES], after[SKIPPED_EDGES + CYCLES]
+    inside = (time >= start) & (time <= stop)
+    total = 0.0
+    for volts, amps in SUPPLIES:
+        # a source delivers -v*i in ngspice's sign convention
+        energy = np.trapezoid(-table[volts][inside] * table[amps][inside], time[inside])
+        total += energy / (time[inside][-1] - time[inside][0])
+    return total
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        power = average_power(measure.read_table(folder / "power.txt", COLUMNS))
+    except measure.MeasureError as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+    print(f"power_mw = {power * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+foyer-trip slice, reset through 100 cycles
+
+* dut
+.include ../spice/foyer_trip.spice
+.include cal_search_cosim.spice
+xana VDD VSS RAIL VREF CLK RST_N FLAG DONE
++ CLKL RSTL CALL SIGNL MAG4L MAG3L MAG2L MAG1L MAG0L HALFL DONEL foyer_trip_analog
+xlogic CLKL RSTL FLAG CALL SIGNL MAG4L MAG3L MAG2L MAG1L MAG0L HALFL DONEL VDD VSS cal_search_cosim
+
+* supplies
+* VDD ramps up with RST_N low, so every latch powers up on its own
+vdd VDD 0 pwl(0 0 5n {vdd})
+vss VSS 0 0
+
+* reference
+vref vref_src 0 0.85
+rref vref_src VREF 1k
+
+* rail
+* RAIL/2 sits 20 mV above VREF, ramps to 20 mV below from cycle 40 after reset release and back
+vrail rail_src 0 pwl(0 1.74 120.6n 1.74 195.6n 1.66 270.6n 1.74)
+rrail rail_src RAIL 10
+
+* clock and reset
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 1.15n 2.5n)
+rclk clk_src CLK 50
+vrst rst_src 0 pwl(0 0 20.55n 0 20.65n {vdd})
+rrst rst_src RST_N 50
+
+* load
+cflag FLAG 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(VDD) v(CLK) v(RST_N) v(RAIL) v(VREF) v(FLAG) v(DONE) v(xana.CLKC) v(xana.INP) v(xana.INN) v(xana.TAP)
+
+* run reset, calibration and the rail ramp
+tran 5p 273n
+
+* hand the waveforms to the decision counter
+wrdata slice.txt v(VDD) v(CLK) v(RST_N) v(RAIL) v(VREF) v(FLAG) v(DONE) v(xana.CLKC) v(xana.INP) v(xana.INN) v(xana.TAP)
+.endc
+.end

@@ -1,0 +1,68 @@
+"""Decision counter of the slice bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+COLUMNS = ["v(vdd)", "v(rst_n)", "v(rail)", "v(flag)", "v(done)", "v(xana.clkc)", "v(xana.inp)", "v(xana.inn)"]
+OVERDRIVE_V = 4e-3
+LEAST_DECISIONS = 40
+REFERENCE_V = 0.85
+
+
+def judge(table):
+    """Figures of one slice run: wrong flags, counted decisions and clocks to DONE."""
+    time = table["time"]
+    vdd = table["v(vdd)"][-1]
+    clock = measure.crossings(time, table["v(xana.clkc)"], vdd / 2)
+    release = measure.crossings(time, table["v(rst_n)"], vdd / 2)
+    done = measure.crossings(time, table["v(done)"], vdd / 2)
+    if release.size != 1:
+        raise measure.MeasureError(f"RST_N rose {release.size} times, not once")
+    if done.size != 1:
+        raise measure.MeasureError(f"DONE rose {done.size} times, not once")
+    done_cycles = measure.edges_between(clock, release[0], done[0])
+
+    # judge from the second rising edge after DONE, each flag one clock late
+    first = np.nonzero(clock > done[0])[0]
+    if first.size < 2:
+        raise measure.MeasureError("fewer than two clock edges after DONE")
+    deciding = clock[first[1]:-1]
+    judged = clock[first[1] + 1:]
+    overdrive = measure.sample(time, table["v(xana.inp)"] - table["v(xana.inn)"], deciding)
+    flags = measure.sample(time, table["v(flag)"], judged) > vdd / 2
+    errors, checked = measure.judge_decisions(overdrive, flags, OVERDRIVE_V)
+
+    # the same flags against the rail itself
+    rail_overdrive = measure.sample(time, table["v(rail)"], deciding) / 2 - REFERENCE_V
+    rail_errors, rail_checked = measure.judge_decisions(rail_overdrive, flags, OVERDRIVE_V)
+    return {
+        "decision_errors": errors,
+        "decisions_checked": checked,
+        "done_cycles": done_cycles,
+        "rail_decision_errors": rail_errors,
+        "rail_decisions_checked": rail_checked,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = judge(measure.read_table(folder / "slice.txt", COLUMNS))
+    except measure.MeasureError as error:
+        print(f"slice: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if figures["decisions_checked"] < LEAST_DECISIONS:
+        print(f"slice: only {figures['decisions_checked']} decisions beyond 4 mV, fewer than {LEAST_DECISIONS}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+"""Trip point of every trim code, core and output latch."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from spice import Spice, SpiceError
+
+COMMON_MODE_V = 0.85
+RESOLUTION_V = 0.05e-3
+FIRST_BRACKET_V = 100e-3
+BRACKET_V = 1.0e-3
+LSB_GUESS_V = 1.6e-3
+
+DECK = """foyer-trip trim, trip point of every code
+
+.include {header}
+.include {netlist}
+
+* dut
+xcore INP INN CLKC VREF SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF OUTP OUTN VDD VSS core
+xout OUTP OUTN FLAG VDD VSS output_latch
+
+* supplies
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* reference
+vref vref_src 0 {common}
+rref vref_src VREF 1k
+
+* code through kit buffers, as the logic drives it
+vsign sign_src 0 0
+vmag4 mag4_src 0 0
+vmag3 mag3_src 0 0
+vmag2 mag2_src 0 0
+vmag1 mag1_src 0 0
+vmag0 mag0_src 0 0
+xbsign sign_src VSS VSS VDD VDD SIGN sky130_fd_sc_hd__buf_2
+xbmag4 mag4_src VSS VSS VDD VDD MAG4 sky130_fd_sc_hd__buf_2
+xbmag3 mag3_src VSS VSS VDD VDD MAG3 sky130_fd_sc_hd__buf_2
+xbmag2 mag2_src VSS VSS VDD VDD MAG2 sky130_fd_sc_hd__buf_2
+xbmag1 mag1_src VSS VSS VDD VDD MAG1 sky130_fd_sc_hd__buf_2
+xbmag0 mag0_src VSS VSS VDD VDD MAG0 sky130_fd_sc_hd__buf_2
+xbhalf VSS VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
+
+* clock through the slice's core clock buffer
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)
+rclk clk_src CLK 50
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+
+* input
+* each input sits on 2 pF behind 1 kOhm, as on the slice's mux
+vinp inp_src 0 {common}
+vinn inn_src 0 {common}
+rinp inp_src INP 1k
+rinn inn_src INN 1k
+cinp INP 0 2p
+cinn INN 0 2p
+
+* load
+cflag FLAG 0 20f
+
+.control
+save v(FLAG)
+.endc
+.end
+"""
+
+
+class TrimBench:
+    """Bisection of the trip point with codes and input changed by alter."""
+
+    def __init__(self, spice, vdd):
+        self.spice = spice
+        self.vdd = vdd
+
+    def set_code(self, code):
+        magnitude = abs(code)
+        self.spice.command(f"alter vsign dc = {self.vdd if code < 0 else 0}")
+        for bit in range(5):
+            self.spice.command(f"alter vmag{bit} dc = {self.vdd if magnitude >> bit & 1 else 0}")
+
+    def decide(self, differential):
+        """True where the comparator reads INP above INN, so FLAG stays low."""
+        self.spice.command(f"alter vinp dc = {COMMON_MODE_V + differential / 2:.9f}")
+        self.spice.command(f"alter vinn dc = {COMMON_MODE_V - differential / 2:.9f}")
+
+        # run two decisions and read FLAG after the second
+        self.spice.tran("10p", "5n")
+        flag = self.spice.last("v(flag)")
+        if self.vdd * 0.2 < flag < self.vdd * 0.8:
+            raise measure.MeasureError(f"FLAG sits at {flag:.3f} V after the second decision at {differential * 1e3:.4f} mV")
+        return flag < self.vdd / 2
+
+    def sweep(self):
+        """Trip points of codes -31 to +31, each bisection started from the last trip point."""
+        trips = []
+        for code in range(-31, 32):
+            self.set_code(code)
+            if not trips:
+                low, high = -FIRST_BRACKET_V, FIRST_BRACKET_V
+            else:
+                step = trips[-1] - trips[-2] if len(trips) > 1 else -LSB_GUESS_V
+                guess = trips[-1] + step
+                low, high = guess - BRACKET_V, guess + BRACKET_V
+            trip, _ = measure.bisect(self.decide, low, high, RESOLUTION_V)
+            trips.append(trip)
+            print(f"trim: code {code:+d} trips at {trip * 1e3:+.3f} mV", file=sys.stderr)
+        return np.array(trips)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: the sign-off environment is incomplete: {error}", file=sys.stderr)
+        return 1
+    deck = folder / "trim.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, vdd=vdd, common=COMMON_MODE_V))
+
+    started = time.process_time()
+    try:
+        spice = Spice()
+        spice.load(deck)
+        trips = TrimBench(spice, vdd).sweep()
+        trim_range, step, wrong = measure.trim_figures(trips)
+    except (SpiceError, measure.MeasureError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    np.savetxt(folder / "trim_trips.txt", np.column_stack([np.arange(-31, 32), trips * 1e3]),
+               fmt=["%d", "%.4f"], header="code trip_mv")
+
+    print(f"range_mv = {trim_range * 1e3:.3f}")
+    print(f"max_step_mv = {step * 1e3:.3f}")
+    print(f"nonmonotonic_steps = {wrong}")
+    print(f"lsb_mv = {(trips[0] - trips[-1]) / 62 * 1e3:.4f}")
+    print(f"ngspice_runs = 1")
+    print(f"restarts = {spice.restarts}")
+    print(f"trim: {spice.restarts} restarts in {time.process_time() - started:.1f} s of CPU", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+"""Tests of the bench measurements on waveforms with known answers."""
+
+import re
+
+import numpy as np
+import pytest
+
+import delay_post
+import measure
+import offset_post
+import power_post
+import slice_post
+import trim
+
+PERIOD = 2.5e-9
+VDD = 1.8
+
+
+def clock_wave(time, start=10e-9):
+    """A 400 MHz clock with 100 ps edges, rising at start + k * PERIOD."""
+    phase = np.mod(time - start + 50e-12, PERIOD)
+    high = np.clip(phase / 100e-12, 0, 1) - np.clip((phase - 1.25e-9) / 100e-12, 0, 1)
+    return np.where(time < start - 50e-12, 0.0, high * VDD)
+
+
+def step(time, at, low=0.0, high=VDD):
+    return np.where(time < at, low, high)
+
+
+def slice_table(flag_delay=1.0e-9, flip=None, period=150e-9):
+    """A slice run whose FLAG follows the input 1 ns after each edge; flip inverts one decision."""
+    time = np.arange(0, 275e-9, 5e-12)
+    clock = clock_wave(time)
+    edges = 10e-9 + PERIOD * np.arange(106)
+    overdrive = 0.02 * np.cos(2 * np.pi * (time - 10e-9) / period)
+    flag = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        decided = np.interp(edge, time, overdrive) < 0
+        if flip is not None and index == flip:
+            decided = not decided
+        flag[time >= edge + flag_delay] = VDD if decided else 0.0
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(rst_n)": step(time, 20.6e-9),
+        "v(rail)": 2 * (0.85 + overdrive),
+        "v(flag)": flag,
+        "v(done)": step(time, 20.6e-9 + 28 * PERIOD),
+        "v(xana.clkc)": clock,
+        "v(xana.inp)": 0.85 + overdrive,
+        "v(xana.inn)": np.full_like(time, 0.85),
+    }
+
+
+def test_slice_counts_no_error_on_a_correct_run():
+    figures = slice_post.judge(slice_table())
+    assert figures["decision_errors"] == 0
+    assert figures["decisions_checked"] > 60
+    assert figures["done_cycles"] == 28
+    assert figures["rail_decision_errors"] == 0
+
+
+def test_slice_catches_one_wrong_decision():
+    figures = slice_post.judge(slice_table(flip=60))
+    assert figures["decision_errors"] == 1
+    assert figures["rail_decision_errors"] == 1
+
+
+def test_slice_catches_a_flag_two_cycles_late():
+    figures = slice_post.judge(slice_table(period=4 * PERIOD))
+    assert figures["decision_errors"] == 0
+    figures = slice_post.judge(slice_table(flag_delay=1.0e-9 + PERIOD, period=4 * PERIOD))
+    assert figures["decision_errors"] > 10
+
+
+def test_slice_refuses_a_run_without_done():
+    table = slice_table()
+    table["v(done)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        slice_post.judge(table)
+
+
+def delay_table(delay, core_delay):
+    """Alternating decisions whose FLAG follows each edge after the given delay."""
+    time = np.arange(0, 26e-9, 2e-12)
+    clock = clock_wave(time, start=1e-9)
+    edges = 1e-9 + PERIOD * np.arange(10)
+    sign = np.where(np.mod(np.floor((time - 2.3e-9) / PERIOD) + 1, 2) == 0, 1.0, -1.0)
+    sign[time < 2.3e-9] = 1.0
+    flag = np.zeros_like(time)
+    outp = np.zeros_like(time)
+    outn = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        positive = np.interp(edge, time, sign) > 0
+        flag[time >= edge + delay[index % 2]] = 0.0 if positive else VDD
+        window = (time >= edge + core_delay) & (time < edge + 1.25e-9)
+        (outp if positive else outn)[window] = VDD
+    return {
+        "time": time, "v(vdd)": np.full_like(time, VDD), "v(clkc)": clock,
+        "v(inp)": 0.85 + 2.5e-3 * sign, "v(inn)": 0.85 - 2.5e-3 * sign,
+        "v(outp)": outp, "v(outn)": outn, "v(flag)": flag,
+    }
+
+
+@pytest.mark.parametrize("delay", [(0.8e-9, 0.6e-9), (0.6e-9, 0.8e-9)])
+def test_delay_takes_the_worse_edge_in_both_orders(delay):
+    flag_delay, core_delay = delay_post.delays(delay_table(delay, 0.4e-9))
+    assert flag_delay == pytest.approx(0.8e-9, abs=5e-12)
+    assert core_delay == pytest.approx(0.4e-9, abs=5e-12)
+
+
+def test_delay_refuses_a_wrong_decision():
+    table = delay_table((0.8e-9, 0.8e-9), 0.4e-9)
+    table["v(inp)"], table["v(inn)"] = table["v(inn)"], table["v(inp)"]
+    with pytest.raises(measure.MeasureError):
+        delay_post.delays(table)
+
+
+def offset_table(pretrim, residual):
+    """Two searches of 30 decisions each around known trip points at the comparator input."""
+    time = np.arange(0, 200e-9, 5e-12)
+    clock = clock_wave(time)
+    edges = 10e-9 + PERIOD * np.arange(70)
+    overdrive = np.zeros_like(time)
+    phase0 = np.zeros_like(time)
+    phase1 = np.zeros_like(time)
+    flag = np.zeros_like(time)
+    trial = {1: 0.0, 2: 0.0}
+    for index, edge in enumerate(edges[:-1]):
+        phase = 1 if index < 30 else 2 if 35 <= index < 65 else 0
+        trip = pretrim if phase == 1 else residual
+        value = trial.get(phase, 0.0) + 0.37e-3 * ((index * 7) % 11 - 5)
+        window = (time >= edge - 1.25e-9) & (time < edge + 1.25e-9)
+        overdrive[window] = value
+        (phase0 if phase == 1 else phase1)[window] = 1.0 if phase else 0.0
+        flag[time >= edge + 1e-9] = 0.0 if value > trip else VDD
+    return {
+        "time": time, "v(vdd)": np.full_like(time, VDD), "v(rail)": 2 * (0.85 + overdrive),
+        "v(flag)": flag, "v(ph0)": phase0, "v(ph1)": phase1, "v(xana.clkc)": clock,
+        "v(xana.inp)": 0.85 + overdrive, "v(xana.inn)": np.full_like(time, 0.85),
+    }
+
+
+def test_offset_reads_both_trip_points():
+    figures = offset_post.trip_points(offset_table(1.2e-3, -0.3e-3))
+    assert figures["pretrim"] == pytest.approx(1.2e-3, abs=0.2e-3)
+    assert figures["residual"] == pytest.approx(-0.3e-3, abs=0.2e-3)
+    assert figures["pretrim_rail"] == pytest.approx(1.2e-3, abs=0.2e-3)
+
+
+def test_offset_refuses_a_missing_search():
+    table = offset_table(1.2e-3, -0.3e-3)
+    table["v(ph1)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        offset_post.trip_points(table)
+
+
+def power_table(current):
+    time = np.arange(0, 200e-9, 5e-12)
+    return {
+        "time": time, "v(vdd)": np.full_like(time, VDD), "v(done)": step(time, 90e-9),
+        "v(xdut.xana.clkc)": clock_wave(time), "v(rail_src)": np.full_like(time, 1.8),
+        "v(vref_src)": np.full_like(time, 0.85), "i(vdd)": np.full_like(time, -current),
+        "i(vrail)": np.full_like(time, -17e-6), "i(vref)": np.zeros_like(time),
+    }
+
+
+def test_power_adds_every_supply():
+    assert power_post.average_power(power_table(100e-6)) == pytest.approx(1.8 * 100e-6 + 1.8 * 17e-6, rel=1e-6)
+
+
+def test_power_refuses_a_short_run():
+    table = power_table(100e-6)
+    table["v(done)"] = step(table["time"], 180e-9)
+    with pytest.raises(measure.MeasureError):
+        power_post.average_power(table)
+
+
+class FakeSpice:
+    """Answers trim decisions from a known transfer: trip = offset - code * lsb."""
+
+    def __init__(self, offset, lsb, bad_code=None):
+        self.offset, self.lsb, self.bad_code = offset, lsb, bad_code
+        self.sources = {}
+        self.flag = 0.0
+
+    def command(self, text):
+        match = re.fullmatch(r"alter (\w+) dc = (\S+)", text)
+        assert match, text
+        self.sources[match[1]] = float(match[2])
+
+    def tran(self, step, stop):
+        magnitude = sum(1 << bit for bit in range(5) if self.sources[f"vmag{bit}"] > 0.9)
+        code = -magnitude if self.sources["vsign"] > 0.9 else magnitude
+        trip = self.offset - code * self.lsb
+        if code == self.bad_code:
+            trip += 3 * self.lsb
+        differential = self.sources["vinp"] - self.sources["vinn"]
+        self.flag = 0.0 if differential > trip else VDD
+
+    def last(self, name):
+        return self.flag
+
+
+def test_trim_sweep_finds_a_known_transfer():
+    trips = trim.TrimBench(FakeSpice(2e-3, 1.6e-3), VDD).sweep()
+    expected = 2e-3 - np.arange(-31, 32) * 1.6e-3
+    assert np.max(np.abs(trips - expected)) <= 0.03e-3
+    trim_range, step, wrong = measure.trim_figures(trips)
+    assert trim_range == pytest.approx(49.6e-3, abs=0.1e-3)
+    assert wrong == 0
+
+
+def test_trim_sweep_finds_a_wrong_way_code():
+    trips = trim.TrimBench(FakeSpice(0.0, 1.6e-3, bad_code=16), VDD).sweep()
+    assert measure.trim_figures(trips)[2] == 1
