@@ -100,18 +100,21 @@ def clock_to_output(clock_edges, output_edges, period):
     return np.array(delays)
 
 
-def trip_point(values, positive):
+def trip_point(values, positive, overlap=0.0):
     """Trip point from a set of trials: the middle of the bracket between the two decisions.
 
     positive[i] is True where the comparator read values[i] as above its trip
-    point. Every positive trial must lie above every negative one.
+    point. Every positive trial must lie above every negative one, or below it
+    by no more than overlap, which allows for inputs sampled at slightly
+    different kickback states. Returns the trip point and the bracket width,
+    negative where the trials overlap.
     """
     values = np.asarray(values, dtype=float)
     positive = np.asarray(positive, dtype=bool)
     if not positive.any() or positive.all():
         raise MeasureError("the trials do not bracket the trip point")
     low, high = values[~positive].max(), values[positive].min()
-    if low >= high:
+    if low - high > overlap:
         raise MeasureError(f"the decisions are not monotonic: negative at {low:.6g}, positive at {high:.6g}")
     return 0.5 * (low + high), high - low
 

@@ -10,6 +10,7 @@ import measure
 
 COLUMNS = ["v(vdd)", "v(rail)", "v(flag)", "v(ph0)", "v(ph1)", "v(xana.clkc)", "v(xana.inp)", "v(xana.inn)"]
 REFERENCE_V = 0.85
+OVERLAP_V = 0.1e-3
 
 
 def trip_points(table):
@@ -27,8 +28,8 @@ def trip_points(table):
         inside = phase == number
         if np.count_nonzero(inside) < 20:
             raise measure.MeasureError(f"the {name} search holds {np.count_nonzero(inside)} decisions")
-        figures[name] = measure.trip_point(overdrive[inside], positive[inside])[0]
-        figures[name + "_rail"] = measure.trip_point(rail[inside], positive[inside])[0]
+        figures[name] = measure.trip_point(overdrive[inside], positive[inside], OVERLAP_V)[0]
+        figures[name + "_rail"] = measure.trip_point(rail[inside], positive[inside], OVERLAP_V)[0]
     return figures
 
 

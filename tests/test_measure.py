@@ -102,6 +102,14 @@ def test_trip_point_refuses_unbracketed_or_crossed_trials():
         measure.trip_point([1.0, 2.0], [True, True])
     with pytest.raises(measure.MeasureError):
         measure.trip_point([1.0, 2.0], [True, False])
+    with pytest.raises(measure.MeasureError):
+        measure.trip_point([1.0, 1.2], [True, False], overlap=0.1)
+
+
+def test_trip_point_accepts_a_small_overlap():
+    trip, width = measure.trip_point([1.0, 1.05, 3.0], [True, False, True], overlap=0.1)
+    assert trip == pytest.approx(1.025)
+    assert width == pytest.approx(-0.05)
 
 
 def test_bisect_finds_a_known_trip_point():

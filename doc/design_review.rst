@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases by hand and with small numerical
+models. No circuit was simulated in the review, so each magnitude below is an
+estimate. Each finding is listed with the fix now in the design and the run
+that covers it. A run marked *to come* belongs to a later step and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - After DONE, INP sits on TAP (about 2 pF) and INN on VREF behind
+       1 kOhm with tens of fF. The pair's overlap and tail step put 5 to
+       11 fC on each input per cycle, which leaves 11 to 24 mV of offset that
+       calibration, with both inputs on VREF, never sees.
+     - blocks flag
+     - TAP and each VREF branch carry at least 2 pF, matched within 10%,
+       behind matched switches. The trim gate drivers take VREF through their
+       own filtered branch.
+     - Trip point in normal operation against the calibrated zero, codes 0
+       and +-31, every corner: *to come*. The slice bench at tt judges every
+       flag both at the comparator input and against RAIL/2 and VREF.
+   * - 2
+     - The LSB follows I/gm, which at ss and 0 C is 0.75 to 0.85 of tt, and a
+       small unit sees a larger threshold shift than a wide pair, so 31 LSB
+       gives only 29 to 38 mV at ss.
+     - blocks trim_range
+     - Each half of the pair is N repeated instances of the trim unit; N is
+       set from I/gm at ss, 1.62 V, 0 C.
+     - ``benches/lsb.sp`` at tt, ss and ff prints the LSB; the trim bench at
+       every corner.
+   * - 3
+     - A truncating search leaves a residual in [0, 1 LSB), and a 0.42 by
+       0.15 um unit has 0.55 LSB of current mismatch, so 50 to 96% of
+       20-sample runs have a sample above 2.5 mV.
+     - blocks residual
+     - A half-LSB branch (two units in series) on the side against the
+       correction during the magnitude trials, so the search rounds to the
+       nearest code. Unit area at least 0.4 um^2 with L of at least 0.5 um.
+     - Offset bench, 20 seeds at tt, ss and ff. Calibration-yield record of
+       the model: *to come*.
+   * - 4
+     - A gate driver powered from VREF has a PMOS with 0.85 V of gate drive
+       against a threshold near 0.87 V at ss, 0 C, so the MSB gate takes tens
+       of ns to settle and the votes see a partly applied bit.
+     - blocks residual at ss
+     - Each gate is switched between a filtered VREF branch and VSS by
+       low-threshold devices, and settles within 1 mV of VREF 1.0 ns after a
+       change at ss, 1.62 V, 0 C.
+     - ``benches/trim_driver.sp`` at ss prints gate_settle_ns; offset bench
+       at ss.
+   * - 5
+     - With RST_N low, CAL is high and both inputs hang on VREF, so a swept
+       TAP never reaches the comparator and the pre-trim trip point cannot be
+       read.
+     - wrong pretrim_sigma
+     - The offset bench holds CAL low and the code at zero with a bench-only
+       stub in its sequencer, on the same netlist and sample, then resets
+       cal_search for the calibration.
+     - Offset bench on a nominal netlist reads its pre-trim point; the check
+       with TAP held 10 mV from VREF: *to come*.
+   * - 6
+     - Noise of about 0.3 mV at VREF is differential in the trip-point
+       searches, so the last steps of a 0.05 mV bisection are random and a
+       2.1 mV step can read above 2.5 mV.
+     - wrong trim_step
+     - Every trip-point search runs noise-free.
+     - ``tests/test_measure.py`` bisects a known trip point with and without
+       noise.
+   * - 7
+     - 756 restarts with a reset each reload the kit's models and pass the
+       30-minute budget.
+     - breaks the CPU budget
+     - The trim bench changes codes and input with alter in one ngspice
+       instance, with no reset, and starts each bisection from the last trip
+       point.
+     - The trim bench prints its restart count and logs its CPU time.
+   * - 8
+     - From the kit's ss Liberty, the NOR latch and two inverters into 20 fF
+       take about 0.5 ns, so a core sized to 0.8 ns misses 1.1 ns.
+     - margin of delay
+     - The delay is split as at most 0.55 ns to OUTP/OUTN and at most
+       0.45 ns for the output stage, at ss, 1.62 V, 0 C and 5 mV.
+     - The delay bench prints the core's crossing and FLAG's separately.
+
+Cases from a second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - TAP's own load (mux and pair gates, about 0.1 pF) makes the
+       capacitive ratio of the divider less than one half, so a rail step
+       from 1.98 V to 1.69 V first lands TAP above VREF and the flag comes
+       about 6 clocks late. The slow ramp of the slice bench never shows it.
+     - blocks flag for fast droop
+     - The upper divider MIM is larger than the lower by TAP's load.
+     - ``benches/divider.sp`` steps the rail and prints TAP's error 2 ns
+       after the step.
+   * - 10
+     - In normal operation INP hangs on TAP (about 23 kOhm, 2 pF) and INN on
+       VREF behind 1 kOhm. Equal capacitance does not equalise the average
+       kickback shift, which leaves about 1.4 mV between the rail trip point
+       and the calibrated zero, and a trip point read at the comparator input
+       hides it.
+     - blocks residual
+     - INN, and INP during calibration, are fed from VREF through their own
+       resistor and MIM branches that match TAP's source network.
+     - The offset bench also reads each trip point on the rail
+       (pretrim_rail_mv, residual_rail_mv).
