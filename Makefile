@@ -27,11 +27,11 @@ logic: build/cal_search_cosim.vvp build/offset_cosim.vvp build/synth/cal_search.
 
 build/cal_search_cosim.vvp: benches/cal_search_cosim.sv rtl/cal_search.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -s $(basename $(notdir $@)) -o $@ $^
 
 build/offset_cosim.vvp: benches/offset_cosim.sv rtl/cal_search.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -s $(basename $(notdir $@)) -o $@ $^
 
 build/synth/cal_search.v: rtl/cal_search.sv flow/synth.tcl
 	yosys -q -c flow/synth.tcl
