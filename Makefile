@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic slice test pytest signoff clean
+.PHONY: all netlists logic slice blocks test pytest signoff clean
 
 all: netlists logic slice
 
@@ -19,7 +19,7 @@ netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 	@mkdir -p build/xschem $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_subckt 1' -o ../build/xschem $*.sch
+	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
 	@test -s $@
 
 # logic for co-simulation and as kit cells
@@ -43,6 +43,14 @@ build/synth/cal_search.spice: build/synth/cal_search.v flow/spice_netlist.py
 slice: netlists logic
 	signoff sim signoff/foyer_trip.toml slice --corner tt
 	python3 benches/plot_slice.py build/signoff/foyer_trip.sim.slice/spec/slice/tt/slice.txt build/slice_tt.png
+
+# block benches at every corner, outside CI
+BLOCK_BENCHES := divider input_mux output_latch lsb trim_driver
+
+blocks: netlists
+	@for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks.toml $$bench -j 2 || exit 1; \
+	done
 
 # tests and sign-off
 test: pytest signoff

@@ -20,7 +20,7 @@ abridge_rail [rail0_d rail1_d rail2_d rail3_d rail4_d rail5_d rail6_d rail7_d ra
 + [r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 ph0 ph1] to_bench
 
 * supplies
-vdd VDD 0 pwl(0 0 5n {vdd})
+vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * reference
@@ -46,7 +46,7 @@ set wr_vecnames
 save v(VDD) v(RAIL) v(FLAG) v(DONE) v(ph0) v(ph1) v(xana.CLKC) v(xana.INP) v(xana.INN)
 
 * run both searches and the calibration between them
-tran 5p 290n
+tran 10p 215n
 wrdata offset.txt v(VDD) v(RAIL) v(FLAG) v(DONE) v(ph0) v(ph1) v(xana.CLKC) v(xana.INP) v(xana.INN)
 .endc
 .end

@@ -2,16 +2,16 @@
 `timescale 1ps / 1ps
 
 module offset_cosim (
+    // the first element of a bridge vector is its top bit
     input  logic [1:0]  in,   // {clk, flag}
     output logic [20:0] out   // {phase[1:0], rail[9:0], done, half, mag[4:0], sign, cal}
 );
     localparam int SETTLE = 8;
-    localparam int STEP = 3;
+    localparam int STEP = 2;
     localparam int BITS = 10;
     localparam int RESET = 4;
     localparam int LIMIT = 200;
 
-    // the first element of a bridge vector is its top bit
     typedef enum logic [2:0] {WAIT, PRE, RESTART, CALIBRATE, POST, IDLE} state_t;
 
     logic clk, flag;
@@ -47,7 +47,7 @@ module offset_cosim (
     end
 
     // search the rail code by bisection, one bit every STEP cycles
-    // FLAG seen now is the decision of the previous edge
+    // FLAG seen at an edge is the decision of the edge before, taken on the new code
     task automatic search_step(output logic finished);
         finished = 1'b0;
         if (step_count == STEP - 1) begin

@@ -10,7 +10,8 @@ import measure
 
 COLUMNS = ["v(vdd)", "v(rail)", "v(flag)", "v(ph0)", "v(ph1)", "v(xana.clkc)", "v(xana.inp)", "v(xana.inn)"]
 REFERENCE_V = 0.85
-OVERLAP_V = 0.1e-3
+# inputs drift by up to about 0.12 mV between trials as TAP and the branches settle
+OVERLAP_V = 0.2e-3
 
 
 def trip_points(table):

@@ -18,13 +18,14 @@ rref vref_src VREF 1k
 
 * rail
 * RAIL/2 sits 20 mV above VREF, ramps to 20 mV below from cycle 40 after reset release and back
-vrail rail_src 0 pwl(0 1.74 120.6n 1.74 195.6n 1.66 270.6n 1.74)
+vrail rail_src 0 pwl(0 1.74 250.6n 1.74 325.6n 1.66 400.6n 1.74)
 rrail rail_src RAIL 10
 
 * clock and reset
+* RST_N stays low 145 ns after VDD, so TAP and the reference branches recover from power-up before calibration
 vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-vrst rst_src 0 pwl(0 0 20.55n 0 20.65n {vdd})
+vrst rst_src 0 pwl(0 0 150.55n 0 150.65n {vdd})
 rrst rst_src RST_N 50
 
 * load
@@ -37,7 +38,7 @@ set wr_vecnames
 save v(VDD) v(CLK) v(RST_N) v(RAIL) v(VREF) v(FLAG) v(DONE) v(xana.CLKC) v(xana.INP) v(xana.INN) v(xana.TAP)
 
 * run reset, calibration and the rail ramp
-tran 5p 273n
+tran 10p 403n
 
 * hand the waveforms to the decision counter
 wrdata slice.txt v(VDD) v(CLK) v(RST_N) v(RAIL) v(VREF) v(FLAG) v(DONE) v(xana.CLKC) v(xana.INP) v(xana.INN) v(xana.TAP)

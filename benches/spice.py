@@ -38,6 +38,8 @@ class Spice:
         self.log = []
         self.exited = False
         self.restarts = 0
+        self.stops = 0
+        self.started = False
 
         # keep the callbacks alive for the library's lifetime
         self._on_text = _TEXT(self._text)
@@ -72,6 +74,19 @@ class Spice:
         self.command("destroy all")
         self.command(f"tran {step} {stop}")
         self.restarts += 1
+
+    def run_until(self, moment, step, horizon):
+        """Advance one transient to the given time, starting it on the first call."""
+        self.command("delete all")
+        self.command(f"stop when time > {moment:.6e}")
+        if self.started:
+            self.command("resume")
+        else:
+            self.command(f"tran {step} {horizon}")
+            self.started = True
+        self.stops += 1
+        if self.last("time") < moment:
+            raise SpiceError(f"the transient ended at {self.last('time'):.4e} s, before {moment:.4e} s")
 
     def _info(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())

@@ -11,6 +11,12 @@ import measure
 from spice import Spice, SpiceError
 
 COMMON_MODE_V = 0.85
+PERIOD_S = 2.5e-9
+CLOCK_DELAY_S = 0.2e-9
+READ_AFTER_EDGE_S = 1.15e-9
+FLAG_AFTER_EDGE_S = 2.2e-9
+SETTLING_CYCLES = 3
+HORIZON = "100u"
 RESOLUTION_V = 0.05e-3
 FIRST_BRACKET_V = 100e-3
 BRACKET_V = 1.0e-3
@@ -49,35 +55,53 @@ xbmag0 mag0_src VSS VSS VDD VDD MAG0 sky130_fd_sc_hd__buf_2
 xbhalf VSS VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
 
 * clock through the slice's core clock buffer
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)
+vclk clk_src 0 pulse(0 {vdd} {delay}n 100p 100p 1.15n {period}n)
 rclk clk_src CLK 50
 xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
 
 * input
-* each input sits on 2 pF behind 1 kOhm, as on the slice's mux
+* a low source impedance lets the input settle within one reset phase
 vinp inp_src 0 {common}
 vinn inn_src 0 {common}
-rinp inp_src INP 1k
-rinn inn_src INN 1k
-cinp INP 0 2p
-cinn INN 0 2p
+rinp inp_src INP 100
+rinn inn_src INN 100
 
 * load
 cflag FLAG 0 20f
 
 .control
-save v(FLAG)
+save v(FLAG) v(OUTP) v(OUTN)
 .endc
 .end
 """
 
 
 class TrimBench:
-    """Bisection of the trip point with codes and input changed by alter."""
+    """Bisection of the trip point in one running transient, one decision a cycle.
+
+    Codes and input are changed with alter late in each reset phase, so the
+    core keeps the periodic state of normal operation.
+    """
 
     def __init__(self, spice, vdd):
         self.spice = spice
         self.vdd = vdd
+        self.cycle = 0
+
+    def step(self):
+        """Run one decision, read the core at the end of evaluation and FLAG in the next reset phase."""
+        edge = CLOCK_DELAY_S + self.cycle * PERIOD_S
+        self.cycle += 1
+        self.spice.run_until(edge + READ_AFTER_EDGE_S, "20p", HORIZON)
+        positive = self.spice.last("v(outp)") > self.vdd / 2
+        negative = self.spice.last("v(outn)") > self.vdd / 2
+        if positive == negative:
+            raise measure.MeasureError(f"the core gave no single decision in cycle {self.cycle}")
+        self.spice.run_until(edge + FLAG_AFTER_EDGE_S, "20p", HORIZON)
+        flag = self.spice.last("v(flag)")
+        if (flag > self.vdd / 2) != negative or self.vdd * 0.2 < flag < self.vdd * 0.8:
+            raise measure.MeasureError(f"FLAG at {flag:.3f} V disagrees with the core in cycle {self.cycle}")
+        return positive
 
     def set_code(self, code):
         magnitude = abs(code)
@@ -85,17 +109,15 @@ class TrimBench:
         for bit in range(5):
             self.spice.command(f"alter vmag{bit} dc = {self.vdd if magnitude >> bit & 1 else 0}")
 
+        # let the trim gates and their filtered reference settle
+        for _ in range(SETTLING_CYCLES):
+            self.step()
+
     def decide(self, differential):
         """True where the comparator reads INP above INN, so FLAG stays low."""
         self.spice.command(f"alter vinp dc = {COMMON_MODE_V + differential / 2:.9f}")
         self.spice.command(f"alter vinn dc = {COMMON_MODE_V - differential / 2:.9f}")
-
-        # run two decisions and read FLAG after the second
-        self.spice.tran("10p", "5n")
-        flag = self.spice.last("v(flag)")
-        if self.vdd * 0.2 < flag < self.vdd * 0.8:
-            raise measure.MeasureError(f"FLAG sits at {flag:.3f} V after the second decision at {differential * 1e3:.4f} mV")
-        return flag < self.vdd / 2
+        return self.step()
 
     def sweep(self):
         """Trip points of codes -31 to +31, each bisection started from the last trip point."""
@@ -123,7 +145,8 @@ def main():
         print(f"trim: the sign-off environment is incomplete: {error}", file=sys.stderr)
         return 1
     deck = folder / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, vdd=vdd, common=COMMON_MODE_V))
+    deck.write_text(DECK.format(header=header, netlist=netlist, vdd=vdd, common=COMMON_MODE_V,
+                                delay=CLOCK_DELAY_S * 1e9, period=PERIOD_S * 1e9))
 
     started = time.process_time()
     try:
@@ -141,9 +164,10 @@ def main():
     print(f"max_step_mv = {step * 1e3:.3f}")
     print(f"nonmonotonic_steps = {wrong}")
     print(f"lsb_mv = {(trips[0] - trips[-1]) / 62 * 1e3:.4f}")
-    print(f"ngspice_runs = 1")
+    print("ngspice_runs = 1")
     print(f"restarts = {spice.restarts}")
-    print(f"trim: {spice.restarts} restarts in {time.process_time() - started:.1f} s of CPU", file=sys.stderr)
+    print(f"decisions = {spice.stops}")
+    print(f"trim: one transient, {spice.restarts} restarts, {spice.stops} stops in {time.process_time() - started:.1f} s of CPU", file=sys.stderr)
     return 0
 
 

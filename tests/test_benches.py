@@ -182,24 +182,28 @@ class FakeSpice:
     def __init__(self, offset, lsb, bad_code=None):
         self.offset, self.lsb, self.bad_code = offset, lsb, bad_code
         self.sources = {}
-        self.flag = 0.0
+        self.values = {}
+        self.moments = []
 
     def command(self, text):
         match = re.fullmatch(r"alter (\w+) dc = (\S+)", text)
         assert match, text
         self.sources[match[1]] = float(match[2])
 
-    def tran(self, step, stop):
+    def run_until(self, moment, step, horizon):
+        assert not self.moments or moment > self.moments[-1]
+        self.moments.append(moment)
         magnitude = sum(1 << bit for bit in range(5) if self.sources[f"vmag{bit}"] > 0.9)
         code = -magnitude if self.sources["vsign"] > 0.9 else magnitude
         trip = self.offset - code * self.lsb
         if code == self.bad_code:
             trip += 3 * self.lsb
-        differential = self.sources["vinp"] - self.sources["vinn"]
-        self.flag = 0.0 if differential > trip else VDD
+        positive = self.sources.get("vinp", 0.85) - self.sources.get("vinn", 0.85) > trip
+        self.values = {"v(outp)": VDD if positive else 0.0, "v(outn)": 0.0 if positive else VDD,
+                       "v(flag)": 0.0 if positive else VDD}
 
     def last(self, name):
-        return self.flag
+        return self.values[name]
 
 
 def test_trim_sweep_finds_a_known_transfer():
