@@ -152,7 +152,8 @@ def main():
     try:
         spice = Spice()
         spice.load(deck)
-        trips = TrimBench(spice, vdd).sweep()
+        bench = TrimBench(spice, vdd)
+        trips = bench.sweep()
         trim_range, step, wrong = measure.trim_figures(trips)
     except (SpiceError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -166,8 +167,8 @@ def main():
     print(f"lsb_mv = {(trips[0] - trips[-1]) / 62 * 1e3:.4f}")
     print("ngspice_runs = 1")
     print(f"restarts = {spice.restarts}")
-    print(f"decisions = {spice.stops}")
-    print(f"trim: one transient, {spice.restarts} restarts, {spice.stops} stops in {time.process_time() - started:.1f} s of CPU", file=sys.stderr)
+    print(f"decisions = {bench.cycle}")
+    print(f"trim: one transient, {spice.restarts} restarts, {bench.cycle} decisions in {time.process_time() - started:.1f} s of CPU", file=sys.stderr)
     return 0
 
 
