@@ -27,8 +27,10 @@ that covers it. A run marked *to come* belongs to a later step and stands in
        behind matched switches. The trim gate drivers take VREF through their
        own filtered branch.
      - Trip point in normal operation against the calibrated zero, codes 0
-       and +-31, every corner: *to come*. The slice bench at tt judges every
-       flag both at the comparator input and against RAIL/2 and VREF.
+       and +-31, every corner: *to come*. The slice bench judges every flag
+       both at the comparator input and against RAIL/2 and VREF, and the
+       offset bench reads each trip point on the rail too (row
+       residual_rail).
    * - 2
      - The LSB follows I/gm, which at ss and 0 C is 0.75 to 0.85 of tt, and a
        small unit sees a larger threshold shift than a wide pair, so 31 LSB
@@ -66,8 +68,9 @@ that covers it. A run marked *to come* belongs to a later step and stands in
      - The offset bench holds CAL low and the code at zero with a bench-only
        stub in its sequencer, on the same netlist and sample, then resets
        cal_search for the calibration.
-     - Offset bench on a nominal netlist reads its pre-trim point; the check
-       with TAP held 10 mV from VREF: *to come*.
+     - ``benches/stub.sp`` holds TAP 10 mV above VREF with the stub on a
+       nominal netlist and reads the comparator input (row pretrim_readout,
+       still open in ``signoff/pending``).
    * - 6
      - Noise of about 0.3 mV at VREF is differential in the trip-point
        searches, so the last steps of a 0.05 mV bisection are random and a
@@ -83,7 +86,8 @@ that covers it. A run marked *to come* belongs to a later step and stands in
      - The trim bench changes codes and input with alter in one ngspice
        instance, with no reset, and starts each bisection from the last trip
        point.
-     - The trim bench prints its restart count and logs its CPU time.
+     - The trim bench keeps one transient running, with no restart, and
+       prints its ngspice runs, restarts and decisions and logs its CPU time.
    * - 8
      - From the kit's ss Liberty, the NOR latch and two inverters into 20 fF
        take about 0.5 ns, so a core sized to 0.8 ns misses 1.1 ns.
@@ -112,7 +116,8 @@ Cases from a second review
      - blocks flag for fast droop
      - The upper divider MIM is larger than the lower by TAP's load.
      - ``benches/divider.sp`` steps the rail and prints TAP's error 2 ns
-       after the step.
+       after the step. Still open: the comparator's 0.5 pF input capacitors
+       came after the divider was sized (``signoff/pending``).
    * - 10
      - In normal operation INP hangs on TAP (about 23 kOhm, 2 pF) and INN on
        VREF behind 1 kOhm. Equal capacitance does not equalise the average

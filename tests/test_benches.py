@@ -179,8 +179,8 @@ def test_power_refuses_a_short_run():
 class FakeSpice:
     """Answers trim decisions from a known transfer: trip = offset - code * lsb."""
 
-    def __init__(self, offset, lsb, bad_code=None):
-        self.offset, self.lsb, self.bad_code = offset, lsb, bad_code
+    def __init__(self, offset, lsb, bad_code=None, slow_within=0.0):
+        self.offset, self.lsb, self.bad_code, self.slow_within = offset, lsb, bad_code, slow_within
         self.sources = {}
         self.values = {}
         self.moments = []
@@ -198,8 +198,10 @@ class FakeSpice:
         trip = self.offset - code * self.lsb
         if code == self.bad_code:
             trip += 3 * self.lsb
-        positive = self.sources.get("vinp", 0.85) - self.sources.get("vinn", 0.85) > trip
-        self.values = {"v(outp)": VDD if positive else 0.0, "v(outn)": 0.0 if positive else VDD,
+        overdrive = self.sources.get("vinp", 0.85) - self.sources.get("vinn", 0.85) - trip
+        positive = overdrive > 0
+        high = 0.4 if abs(overdrive) < self.slow_within else VDD
+        self.values = {"v(outp)": high if positive else 0.1, "v(outn)": 0.1 if positive else high,
                        "v(flag)": 0.0 if positive else VDD}
 
     def last(self, name):
@@ -218,3 +220,11 @@ def test_trim_sweep_finds_a_known_transfer():
 def test_trim_sweep_finds_a_wrong_way_code():
     trips = trim.TrimBench(FakeSpice(0.0, 1.6e-3, bad_code=16), VDD).sweep()
     assert measure.trim_figures(trips)[2] == 1
+
+
+def test_trim_sweep_reads_a_latch_still_resolving_by_its_larger_output():
+    bench = trim.TrimBench(FakeSpice(1e-3, 1.6e-3, slow_within=0.2e-3), VDD)
+    trips = bench.sweep()
+    expected = 1e-3 - np.arange(-31, 32) * 1.6e-3
+    assert np.max(np.abs(trips - expected)) <= 0.03e-3
+    assert bench.undecided > 0

@@ -27,6 +27,10 @@ CLK, RST_N ─────────────────[cal_search]──
 
 RESULTS_TABLE
 
+## Using the slice
+
+Hold RST_N low while VDD, RAIL and VREF come up, and for at least 145 ns after VDD is valid. TAP and both reference branches sit behind about 34 kOhm and 3.6 pF, and the power-up disturbs them by tens of mV, so they must settle before the offset is trimmed. The trim gates' own reference filter settles more slowly still (about 0.4 us), and a longer reset gives a more accurate trim. Calibration starts when RST_N is released, and DONE rises 26 clocks later. FLAG is valid from the second rising edge after DONE.
+
 ## Building and testing
 
 You need the tool `signoff`, which is the project's sign-off: it simulates the benches at the corners and judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The kit, ngspice, xschem, Icarus Verilog and Yosys must be installed, with `PDK_ROOT` pointing at the kit.
