@@ -1,5 +1,7 @@
 """Waveform measurements for the foyer-trip benches."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -54,6 +56,14 @@ def crossings(time, values, level, rising=True):
     start, stop = values[index], values[index + 1]
     share = (level - start) / (stop - start)
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def rising_once(time, values, level, name):
+    """The time of the one rising crossing of a signal that must rise exactly once."""
+    edges = crossings(time, values, level)
+    if edges.size != 1:
+        raise MeasureError(f"{name} rose {edges.size} times, not once")
+    return edges[0]
 
 
 def sample(time, values, at):
@@ -171,3 +181,20 @@ def trim_figures(trips):
     trim_range = min(abs(trips[0] - zero), abs(trips[62] - zero))
     steps = np.diff(trips)
     return trim_range, float(np.abs(steps).max()), int(np.count_nonzero(steps > 0))
+
+
+def post(bench, filename, columns, figures):
+    """Read a bench's waveform file from its run folder and print its figures.
+
+    figures takes the table and returns the printed figures by name. A
+    measurement error is reported and gives exit status 1.
+    """
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = figures(read_table(folder / filename, columns))
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0

@@ -1,8 +1,6 @@
 """Trip points of the offset bench, before and after calibration."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -34,19 +32,15 @@ def trip_points(table):
     return figures
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = trip_points(measure.read_table(folder / "offset.txt", COLUMNS))
-    except measure.MeasureError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
-    print(f"pretrim_mv = {figures['pretrim'] * 1e3:.3f}")
-    print(f"residual_mv = {abs(figures['residual']) * 1e3:.3f}")
-    print(f"pretrim_rail_mv = {figures['pretrim_rail'] * 1e3:.3f}")
-    print(f"residual_rail_mv = {abs(figures['residual_rail']) * 1e3:.3f}")
-    return 0
+def figures(table):
+    points = trip_points(table)
+    return {
+        "pretrim_mv": f"{points['pretrim'] * 1e3:.3f}",
+        "residual_mv": f"{abs(points['residual']) * 1e3:.3f}",
+        "pretrim_rail_mv": f"{points['pretrim_rail'] * 1e3:.3f}",
+        "residual_rail_mv": f"{abs(points['residual_rail']) * 1e3:.3f}",
+    }
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.post("offset", "offset.txt", COLUMNS, figures))

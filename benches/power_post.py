@@ -1,8 +1,6 @@
 """Average power of the slice after DONE."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -18,11 +16,9 @@ def average_power(table):
     """Power drawn from every supply over whole cycles, from the third clock edge after DONE."""
     time = table["time"]
     vdd = table["v(vdd)"][-1]
-    done = measure.crossings(time, table["v(done)"], vdd / 2)
-    if done.size != 1:
-        raise measure.MeasureError(f"DONE rose {done.size} times, not once")
+    done = measure.rising_once(time, table["v(done)"], vdd / 2, "DONE")
     clock = measure.crossings(time, table["v(xdut.xana.clkc)"], vdd / 2)
-    after = clock[clock > done[0]]
+    after = clock[clock > done]
     if after.size < SKIPPED_EDGES + CYCLES + 1:
         raise measure.MeasureError(f"only {after.size} clock edges after DONE")
     start, stop = after[SKIPPED_EDGES], after[SKIPPED_EDGES + CYCLES]
@@ -35,16 +31,5 @@ def average_power(table):
     return total
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        power = average_power(measure.read_table(folder / "power.txt", COLUMNS))
-    except measure.MeasureError as error:
-        print(f"power: {error}", file=sys.stderr)
-        return 1
-    print(f"power_mw = {power * 1e3:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.post("power", "power.txt", COLUMNS, lambda table: {"power_mw": f"{average_power(table) * 1e3:.4f}"}))

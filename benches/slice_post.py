@@ -1,8 +1,6 @@
 """Decision counter of the slice bench."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -19,16 +17,12 @@ def judge(table):
     time = table["time"]
     vdd = table["v(vdd)"][-1]
     clock = measure.crossings(time, table["v(xana.clkc)"], vdd / 2)
-    release = measure.crossings(time, table["v(rst_n)"], vdd / 2)
-    done = measure.crossings(time, table["v(done)"], vdd / 2)
-    if release.size != 1:
-        raise measure.MeasureError(f"RST_N rose {release.size} times, not once")
-    if done.size != 1:
-        raise measure.MeasureError(f"DONE rose {done.size} times, not once")
-    done_cycles = measure.edges_between(clock, release[0], done[0])
+    release = measure.rising_once(time, table["v(rst_n)"], vdd / 2, "RST_N")
+    done = measure.rising_once(time, table["v(done)"], vdd / 2, "DONE")
+    done_cycles = measure.edges_between(clock, release, done)
 
     # judge from the second rising edge after DONE, each flag one clock late
-    first = np.nonzero(clock > done[0])[0]
+    first = np.nonzero(clock > done)[0]
     if first.size < 2:
         raise measure.MeasureError("fewer than two clock edges after DONE")
     deciding = clock[first[1]:-1]
@@ -49,20 +43,13 @@ def judge(table):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = judge(measure.read_table(folder / "slice.txt", COLUMNS))
-    except measure.MeasureError as error:
-        print(f"slice: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    if figures["decisions_checked"] < LEAST_DECISIONS:
-        print(f"slice: only {figures['decisions_checked']} decisions beyond 4 mV, fewer than {LEAST_DECISIONS}", file=sys.stderr)
-        return 1
-    return 0
+def figures(table):
+    """The slice figures, refused where too few decisions count."""
+    values = judge(table)
+    if values["decisions_checked"] < LEAST_DECISIONS:
+        raise measure.MeasureError(f"only {values['decisions_checked']} decisions beyond 4 mV, fewer than {LEAST_DECISIONS}")
+    return values
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.post("slice", "slice.txt", COLUMNS, figures))

@@ -1,8 +1,6 @@
 """Pre-trim read-out of the stub bench: the comparator input against its known value."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -26,18 +24,14 @@ def read_out(table):
     return float(np.mean(overdrive)), int(np.count_nonzero(flags))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        reading, high_flags = read_out(measure.read_table(folder / "stub.txt", COLUMNS))
-    except measure.MeasureError as error:
-        print(f"stub: {error}", file=sys.stderr)
-        return 1
-    print(f"input_mv = {reading * 1e3:.3f}")
-    print(f"input_error_mv = {(reading - HELD_V) * 1e3:.3f}")
-    print(f"high_flags = {high_flags}")
-    return 0
+def figures(table):
+    reading, high_flags = read_out(table)
+    return {
+        "input_mv": f"{reading * 1e3:.3f}",
+        "input_error_mv": f"{(reading - HELD_V) * 1e3:.3f}",
+        "high_flags": high_flags,
+    }
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.post("stub", "stub.txt", COLUMNS, figures))

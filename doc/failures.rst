@@ -78,6 +78,7 @@ RAIL/2 against the DC reference. At tt on the nominal netlist the residual is
 0.05 mV at the comparator input but 3.9 mV on the rail, and the pre-trim
 point differs by 3.3 mV between the two read-outs. The source networks
 (about 120 ns) and the trim reference filter (about 0.4 us) are still
-settling when the searches run, and the VREF pin sits about 4.7 mV below its
-source while the slice runs, which points at a DC current drawn through the
+settling when the searches run. In the slice bench the VREF pin starts about
+11 mV below its source after power-up and is still 3 mV low 400 ns later
+(``doc/slice_tt.png``), as the trim reference filter recharges through the
 reference's 1 kOhm.

@@ -170,3 +170,12 @@ def test_trim_figures_refuse_a_short_or_broken_list():
     trips[5] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.trim_figures(trips)
+
+
+def test_post_prints_figures_and_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "wave.txt", {"time": np.arange(3.0), "v(a)": [0, 1, 2]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.post("bench", "wave.txt", ["v(a)"], lambda table: {"top_v": table["v(a)"].max()}) == 0
+    assert "top_v = 2.0" in capsys.readouterr().out
+    assert measure.post("bench", "none.txt", ["v(a)"], lambda table: {}) == 1
+    assert "no such file" in capsys.readouterr().err

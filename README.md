@@ -25,7 +25,29 @@ CLK, RST_N ─────────────────[cal_search]──
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), from the CI run of commit 229a979 on 2026-12-25 (`signoff run signoff/foyer_trip.toml`, which ended SIGNOFF OPEN). Corners: tt is 1.80 V and 27 C, ss is 1.62 V and 0 C with high R and C, ff is 1.98 V and 100 C with low R and C. Mismatch rows use 20 fixed seeds at each corner.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Wrong flags, reset through 100 cycles, overdrive beyond 4 mV (slice) | 0 | 0 of 60 | 2 of 59 | 6 of 61 | met at tt, open at ss and ff |
+| Clock to FLAG delay, 5 mV, 20 fF (delay) | at most 1.1 ns | 0.704 ns | 0.829 ns | 0.607 ns | met |
+| Clock to FLAG delay, 1 mV (delay, stretch) | at most 1.2 ns | 0.765 ns | 1.735 ns | 0.639 ns | missed at ss |
+| Core share of the 5 mV delay, clock to OUTP/OUTN (delay) | plan: 0.55 ns at ss | 0.431 ns | 0.403 ns | 0.403 ns | within plan |
+| Residual offset after calibration, worst of 20 (offset) | at most 2.5 mV | 4.11 mV | 4.22 mV, 7 samples unread | 2.56 mV | open |
+| Pre-trim offset sigma (offset, reported) | none | 5.14 mV | | | reported |
+| Trim range, smaller end (trim) | at least 40 mV | 47.9 mV | 47.1 mV | 58.0 mV | met |
+| Largest code step (trim) | at most 2.5 mV | 2.16 mV | 4.62 mV | 2.41 mV | open at ss |
+| Wrong-way code steps (trim) | 0 | 0 | 1 | 0 | open at ss |
+| Clocks from reset release to DONE (slice) | at most 64 | 26 | 26 | 26 | met |
+| Power after DONE, divider and logic included (power) | at most 0.4 mW | 0.316 mW | | | met |
+| Pre-trim read-out, TAP held 10 mV above VREF (stub, own row) | within 0.1 mV | 0.55 mV | | | open |
+| Residual on RAIL/2 against the DC reference (offset, own row) | at most 2.5 mV | 6.48 mV | 3.12 mV, 7 samples unread | 8.10 mV | open |
+
+The model, the logic bench, the stock flow of cal_search and the core layout are not built yet, so their rows stand in `signoff/pending` with every row that is still missed and its reason. The trim bench runs one transient per corner with no restart (699 decisions at tt in 386 s of CPU in that run). That CI run took 1623 s (27 minutes) on 8 cores, 166 minutes of CPU.
+
+The plot below is the slice bench at tt, drawn by `benches/plot_slice.py` from a `signoff run` of the same netlists and benches as commit 229a979.
+
+![Slice bench at tt](doc/slice_tt.png)
 
 ## Using the slice
 
@@ -53,4 +75,6 @@ You need the tool `signoff`, which is the project's sign-off: it simulates the b
 | flow/ | synthesis of cal_search to kit cells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurements |
+
+The comparator, trim array and core sheets and their symbols are typed out by `xschem/core_schematics.py`; edit that script, not the sheets. `make blocks` runs the block benches (divider, input mux, output latch, LSB and trim gate settling) at every corner through `benches/blocks.toml`; it is not part of CI.
 | doc/ | design review table, design failure notes and plots |
