@@ -20,6 +20,7 @@ abridge_rail [rail0_d rail1_d rail2_d rail3_d rail4_d rail5_d rail6_d rail7_d ra
 + [r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 ph0 ph1] to_bench
 
 * supplies
+* VDD starts at its corner value, so both trip points are read without the power-up disturbance
 vdd VDD 0 {vdd}
 vss VSS 0 0
 

@@ -17,6 +17,7 @@ vrail rail_src 0 1.8
 rrail rail_src RAIL 10
 
 * clock and reset
+* an early reset release is enough here, since the power after DONE hardly depends on the trim accuracy
 vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
 vrst rst_src 0 pwl(0 0 20.55n 0 20.65n {vdd})
