@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic slice blocks test pytest signoff clean
+.PHONY: all netlists logic layout slice blocks crossings test pytest signoff clean
 
 all: netlists logic slice
 
@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 	@test -s $@
 
 # logic for co-simulation and as kit cells
-logic: build/cal_search_cosim.vvp build/offset_cosim.vvp build/synth/cal_search.spice
+logic: build/cal_search_cosim.vvp build/offset_cosim.vvp build/startup_cosim.vvp build/synth/cal_search.spice
 
 build/cal_search_cosim.vvp: benches/cal_search_cosim.sv rtl/cal_search.sv
 	@mkdir -p build
@@ -33,24 +33,49 @@ build/offset_cosim.vvp: benches/offset_cosim.sv rtl/cal_search.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s $(basename $(notdir $@)) -o $@ $^
 
+# the same sequencer without the pre-trim read-out, releasing reset about 150 ns after VDD
+build/startup_cosim.vvp: benches/offset_cosim.sv rtl/cal_search.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s offset_cosim -Poffset_cosim.PRETRIM=0 -Poffset_cosim.SETTLE=52 -o $@ $^
+
 build/synth/cal_search.v: rtl/cal_search.sv flow/synth.tcl
 	yosys -q -c flow/synth.tcl
 
 build/synth/cal_search.spice: build/synth/cal_search.v flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $@
 
+# core layout, drawn by its script, and its picture
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	@test -s $@
+
+doc/core_layout.png: build/layout/core.gds layout/core_png.py
+	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds $@
+
 # whole slice at typical, with its plot
-slice: netlists logic
+slice: netlists logic layout
 	signoff sim signoff/foyer_trip.toml slice --corner tt
 	python3 benches/plot_slice.py build/signoff/foyer_trip.sim.slice/spec/slice/tt/slice.txt build/slice_tt.png
 
 # block benches at every corner, outside CI
-BLOCK_BENCHES := divider input_mux output_latch lsb trim_driver
+BLOCK_BENCHES := divider input_mux input_network input_network_power output_latch lsb trim_driver noise
 
 blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench -j 2 || exit 1; \
 	done
+
+# each block's shortest bench at the crossing corners, outside CI
+CROSSING_BENCHES := divider input_mux input_network input_network_power output_latch lsb trim_driver delay
+
+crossings: netlists layout
+	@missed=""; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench -j 2 || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings: missed or failed in$$missed"; exit 1; fi
 
 # tests and sign-off
 test: pytest signoff
@@ -58,7 +83,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists logic
+signoff: netlists logic layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -1,4 +1,4 @@
-Comparator core LSB, trim range and power
+Comparator core LSB, half-LSB branch and power
 
 * dut
 xcore INP INN CLKC VREF SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF OUTP OUTN VDDC VSS core
@@ -25,13 +25,14 @@ vmag3 mag3_src 0 0
 vmag2 mag2_src 0 0
 vmag1 mag1_src 0 0
 vmag0 mag0_src 0 0
+vhalf half_src 0 0
 xbsign sign_src VSS VSS VDD VDD SIGN sky130_fd_sc_hd__buf_2
 xbmag4 mag4_src VSS VSS VDD VDD MAG4 sky130_fd_sc_hd__buf_2
 xbmag3 mag3_src VSS VSS VDD VDD MAG3 sky130_fd_sc_hd__buf_2
 xbmag2 mag2_src VSS VSS VDD VDD MAG2 sky130_fd_sc_hd__buf_2
 xbmag1 mag1_src VSS VSS VDD VDD MAG1 sky130_fd_sc_hd__buf_2
 xbmag0 mag0_src VSS VSS VDD VDD MAG0 sky130_fd_sc_hd__buf_2
-xbhalf VSS VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
+xbhalf half_src VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
 
 * input, differential about 0.85 V
 * Each input sits on 2 pF behind 1 kOhm and reaches the core through a transmission gate
@@ -58,70 +59,38 @@ save v(VDD) v(CLKC) v(OUTP) v(OUTN) i(vcore)
 * derive levels from the supply
 op
 let supply = v(VDD)
-let half_supply = v(VDD)/2
 set supply = $&supply
-set half_supply = $&half_supply
 
-* measure delay and power at +5 mV, code zero
+* measure power at +5 mV, code zero
 alter vinp dc = 0.8525
 alter vinn dc = 0.8475
 tran 5p 10.3n
-meas tran clock_edge when v(CLKC)=$half_supply rise=2
-meas tran output_edge when v(OUTP)=$half_supply rise=2
-let delay = (output_edge - clock_edge)*1e9
-set delay_positive = $&delay
 meas tran core_current avg i(vcore) from=2.7n to=10.2n
 let power = core_current*$supply*1e6
 set power = $&power
+destroy all
 
-* measure delay at -5 mV
-alter vinp dc = 0.8475
-alter vinn dc = 0.8525
-tran 5p 5.3n
-meas tran clock_edge when v(CLKC)=$half_supply rise=2
-meas tran output_edge when v(OUTN)=$half_supply rise=2
-let delay = (output_edge - clock_edge)*1e9
-set delay_negative = $&delay
-
-* measure delay at +1 mV and -1 mV
-alter vinp dc = 0.8505
-alter vinn dc = 0.8495
-tran 5p 5.3n
-meas tran clock_edge when v(CLKC)=$half_supply rise=2
-meas tran output_edge when v(OUTP)=$half_supply rise=2
-let delay = (output_edge - clock_edge)*1e9
-set delay_1mv_positive = $&delay
-alter vinp dc = 0.8495
-alter vinn dc = 0.8505
-tran 5p 5.3n
-meas tran clock_edge when v(CLKC)=$half_supply rise=2
-meas tran output_edge when v(OUTN)=$half_supply rise=2
-let delay = (output_edge - clock_edge)*1e9
-set delay_1mv_negative = $&delay
-
-* find the trip point of codes 0, +31 and -31
+* find the trip points of codes +31, -31, +1 and -1, and of HALF alone on either side
 * Each point reads the fourth decision from the operating point, because the kickback on the
 * input nodes takes about three clocks to reach its periodic state and moves the LSB by 25%.
-foreach code 0 31 -31
-  let sign_bit = $code lt 0
-  let magnitude = abs($code)
-  let level = sign_bit*$supply
-  alter vsign dc = $&level
-  let level = floor(magnitude/16)*$supply
-  alter vmag4 dc = $&level
-  let level = (floor(magnitude/8) - 2*floor(magnitude/16))*$supply
-  alter vmag3 dc = $&level
-  let level = (floor(magnitude/4) - 2*floor(magnitude/8))*$supply
-  alter vmag2 dc = $&level
-  let level = (floor(magnitude/2) - 2*floor(magnitude/4))*$supply
-  alter vmag1 dc = $&level
-  let level = (magnitude - 2*floor(magnitude/2))*$supply
-  alter vmag0 dc = $&level
-  let low = -0.0025*abs($code) - 0.03
-  let high = 0.0025*abs($code) + 0.03
+foreach point 1 2 3 4 5 6
+  let sign_bit = ($point eq 2) + ($point eq 4) + ($point eq 6)
+  let magnitude = $supply*($point le 2)
+  let lowest = $supply*(($point le 2) + ($point ge 5))
+  let half_level = $supply*(($point eq 3) + ($point eq 4))
+  let sign_level = sign_bit*$supply
+  alter vsign dc = $&sign_level
+  alter vmag4 dc = $&magnitude
+  alter vmag3 dc = $&magnitude
+  alter vmag2 dc = $&magnitude
+  alter vmag1 dc = $&magnitude
+  alter vmag0 dc = $&lowest
+  alter vhalf dc = $&half_level
+  let low = -0.1*($point eq 1) - 0.01*($point ge 3)
+  let high = 0.1*($point eq 2) + 0.01*($point ge 3)
   set low = $&low
   set high = $&high
-  repeat 16
+  repeat 13
     let middle = ($low + $high)/2
     let positive_level = 0.85 + middle/2
     let negative_level = 0.85 - middle/2
@@ -139,32 +108,39 @@ foreach code 0 31 -31
     destroy all
   end
   let trip = 1000*($low + $high)/2
-  echo "trim: code $code trips at $&trip mV"
-  if $code > 0
+  echo "lsb: point $point trips at $&trip mV"
+  if $point = 1
     set trip_plus = $&trip
   end
-  if $code < 0
+  if $point = 2
     set trip_minus = $&trip
   end
-  if $code = 0
-    set trip_zero = $&trip
+  if $point = 3
+    set trip_half_plus = $&trip
+  end
+  if $point = 4
+    set trip_half_minus = $&trip
+  end
+  if $point = 5
+    set trip_one_plus = $&trip
+  end
+  if $point = 6
+    set trip_one_minus = $&trip
   end
 end
 
 * print the figures
+* HALF sits opposite to the magnitude side, so its trip moves against the sign of the code.
 let lsb = ($trip_minus - $trip_plus)/62
-let range_positive = $trip_zero - $trip_plus
-let range_negative = $trip_minus - $trip_zero
-let range = min(range_positive, range_negative)
+let half = ($trip_half_plus - $trip_half_minus)/(2*lsb)
+let first_step = ($trip_one_minus - $trip_one_plus)/2
+let half_first = ($trip_half_plus - $trip_half_minus)/(2*first_step)
 echo "lsb_mv = $&lsb"
-echo "trip_zero_mv = $trip_zero"
+echo "half_lsb = $&half"
+echo "first_step_mv = $&first_step"
+echo "half_first_step = $&half_first"
 echo "trip_p31_mv = $trip_plus"
 echo "trip_m31_mv = $trip_minus"
-echo "range_mv = $&range"
 echo "power_uw = $power"
-let delay = max($delay_positive, $delay_negative)
-echo "delay_ns = $&delay"
-let delay = max($delay_1mv_positive, $delay_1mv_negative)
-echo "delay_1mv_ns = $&delay"
 .endc
 .end

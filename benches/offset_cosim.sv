@@ -1,12 +1,14 @@
 // Offset bench sequencer around cal_search
 `timescale 1ps / 1ps
 
-module offset_cosim (
+module offset_cosim #(
+    parameter int SETTLE = 8,   // cycles before the first search
+    parameter bit PRETRIM = 1   // read the pre-trim trip point through the stub first
+) (
     // the first element of a bridge vector is its top bit
     input  logic [1:0]  in,   // {clk, flag}
     output logic [20:0] out   // {phase[1:0], rail[9:0], done, half, mag[4:0], sign, cal}
 );
-    localparam int SETTLE = 8;
     localparam int STEP = 2;
     localparam int BITS = 10;
     localparam int RESET = 4;
@@ -43,7 +45,7 @@ module offset_cosim (
         rail = 10'd512;
         trial = 10'd512;
         rst_n = 1'b0;
-        stub = 1'b1;
+        stub = PRETRIM;
     end
 
     // search the rail code by bisection, one bit every STEP cycles
@@ -68,7 +70,10 @@ module offset_cosim (
     always @(posedge clk) begin
         count <= count + 1;
         case (state)
-            WAIT: if (count == SETTLE) begin
+            WAIT: if (count == SETTLE && !PRETRIM) begin
+                state <= RESTART;
+                count <= 0;
+            end else if (count == SETTLE) begin
                 state <= PRE;
                 bit_index = BITS - 1;
                 trial = 10'd1 << (BITS - 1);

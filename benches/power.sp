@@ -33,7 +33,7 @@ set wr_vecnames
 save v(VDD) v(DONE) v(xdut.xana.CLKC) v(rail_src) v(vref_src) i(vdd) i(vrail) i(vref)
 
 * run reset and calibration, then 20 cycles after DONE with margin
-tran 10p 200n
+tran 20p 200n
 wrdata power.txt v(VDD) v(DONE) v(xdut.xana.CLKC) v(rail_src) v(vref_src) i(vdd) i(vrail) i(vref)
 .endc
 .end

@@ -10,6 +10,7 @@ COLUMNS = ["v(vdd)", "v(rst_n)", "v(rail)", "v(flag)", "v(done)", "v(xana.clkc)"
 OVERDRIVE_V = 4e-3
 LEAST_DECISIONS = 40
 REFERENCE_V = 0.85
+PERIOD_S = 2.5e-9
 
 
 def judge(table):
@@ -31,9 +32,11 @@ def judge(table):
     flags = measure.sample(time, table["v(flag)"], judged) > vdd / 2
     errors, checked = measure.judge_decisions(overdrive, flags, OVERDRIVE_V)
 
-    # the same flags against the rail itself
+    # the same flags against the rail itself, but for the first decision after a rail step
     rail_overdrive = measure.sample(time, table["v(rail)"], deciding) / 2 - REFERENCE_V
-    rail_errors, rail_checked = measure.judge_decisions(rail_overdrive, flags, OVERDRIVE_V)
+    earlier = measure.sample(time, table["v(rail)"], deciding - PERIOD_S) / 2 - REFERENCE_V
+    settled = np.abs(rail_overdrive - earlier) < OVERDRIVE_V
+    rail_errors, rail_checked = measure.judge_decisions(rail_overdrive[settled], flags[settled], OVERDRIVE_V)
     return {
         "decision_errors": errors,
         "decisions_checked": checked,

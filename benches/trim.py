@@ -22,58 +22,7 @@ FIRST_BRACKET_V = 100e-3
 BRACKET_V = 1.0e-3
 LSB_GUESS_V = 1.6e-3
 
-DECK = """foyer-trip trim, trip point of every code
-
-.include {header}
-.include {netlist}
-
-* dut
-xcore INP INN CLKC VREF SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF OUTP OUTN VDD VSS core
-xout OUTP OUTN FLAG VDD VSS output_latch
-
-* supplies
-vdd VDD 0 {vdd}
-vss VSS 0 0
-
-* reference
-vref vref_src 0 {common}
-rref vref_src VREF 1k
-
-* code through kit buffers, as the logic drives it
-vsign sign_src 0 0
-vmag4 mag4_src 0 0
-vmag3 mag3_src 0 0
-vmag2 mag2_src 0 0
-vmag1 mag1_src 0 0
-vmag0 mag0_src 0 0
-xbsign sign_src VSS VSS VDD VDD SIGN sky130_fd_sc_hd__buf_2
-xbmag4 mag4_src VSS VSS VDD VDD MAG4 sky130_fd_sc_hd__buf_2
-xbmag3 mag3_src VSS VSS VDD VDD MAG3 sky130_fd_sc_hd__buf_2
-xbmag2 mag2_src VSS VSS VDD VDD MAG2 sky130_fd_sc_hd__buf_2
-xbmag1 mag1_src VSS VSS VDD VDD MAG1 sky130_fd_sc_hd__buf_2
-xbmag0 mag0_src VSS VSS VDD VDD MAG0 sky130_fd_sc_hd__buf_2
-xbhalf VSS VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
-
-* clock through the slice's core clock buffer
-vclk clk_src 0 pulse(0 {vdd} {delay}n 100p 100p 1.15n {period}n)
-rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
-
-* input
-* a low source impedance lets the input settle within one reset phase
-vinp inp_src 0 {common}
-vinn inn_src 0 {common}
-rinp inp_src INP 100
-rinn inn_src INN 100
-
-* load
-cflag FLAG 0 20f
-
-.control
-save v(FLAG) v(OUTP) v(OUTN)
-.endc
-.end
-"""
+DECK = Path(__file__).with_name("trim.sp")
 
 
 class TrimBench:
@@ -110,9 +59,11 @@ class TrimBench:
             raise measure.MeasureError(f"FLAG at {flag:.3f} V disagrees with the core in cycle {self.cycle}")
         return positive
 
-    def set_code(self, code):
+    def set_code(self, code, half=False, negative=None):
         magnitude = abs(code)
-        self.spice.command(f"alter vsign dc = {self.vdd if code < 0 else 0}")
+        negative = code < 0 if negative is None else negative
+        self.spice.command(f"alter vsign dc = {self.vdd if negative else 0}")
+        self.spice.command(f"alter vhalf dc = {self.vdd if half else 0}")
         for bit in range(5):
             self.spice.command(f"alter vmag{bit} dc = {self.vdd if magnitude >> bit & 1 else 0}")
 
@@ -142,6 +93,16 @@ class TrimBench:
             print(f"trim: code {code:+d} trips at {trip * 1e3:+.3f} mV", file=sys.stderr)
         return np.array(trips)
 
+    def half_shifts(self, zero, lsb):
+        """Shift of the trip point at code zero with HALF on, in LSB, for either SIGN."""
+        shifts = []
+        for negative in (False, True):
+            self.set_code(0, half=True, negative=negative)
+            trip, _ = measure.bisect(self.decide, zero - BRACKET_V, zero + BRACKET_V, RESOLUTION_V)
+            shifts.append(abs(trip - zero) / lsb)
+            print(f"trim: HALF with SIGN {int(negative)} trips at {trip * 1e3:+.3f} mV", file=sys.stderr)
+        return shifts
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -152,7 +113,7 @@ def main():
         print(f"trim: the sign-off environment is incomplete: {error}", file=sys.stderr)
         return 1
     deck = folder / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, vdd=vdd, common=COMMON_MODE_V,
+    deck.write_text(DECK.read_text().format(header=header, netlist=netlist, vdd=vdd, common=COMMON_MODE_V,
                                 delay=CLOCK_DELAY_S * 1e9, period=PERIOD_S * 1e9))
 
     started = time.process_time()
@@ -162,6 +123,8 @@ def main():
         bench = TrimBench(spice, vdd)
         trips = bench.sweep()
         trim_range, step, wrong = measure.trim_figures(trips)
+        lsb = (trips[0] - trips[-1]) / 62
+        half = bench.half_shifts(trips[31], lsb)
     except (SpiceError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -171,7 +134,8 @@ def main():
     print(f"range_mv = {trim_range * 1e3:.3f}")
     print(f"max_step_mv = {step * 1e3:.3f}")
     print(f"nonmonotonic_steps = {wrong}")
-    print(f"lsb_mv = {(trips[0] - trips[-1]) / 62 * 1e3:.4f}")
+    print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"half_lsb = {min(half, key=lambda shift: -abs(shift - 0.5)):.3f}")
     print("ngspice_runs = 1")
     print(f"restarts = {spice.restarts}")
     print(f"decisions = {bench.cycle}")

@@ -129,3 +129,66 @@ Cases from a second review
        resistor and MIM branches that match TAP's source network.
      - The offset bench also reads each trip point on the rail
        (pretrim_rail_mv, residual_rail_mv).
+
+Cases from the review of the first landed slice
+-----------------------------------------------
+
+These findings came from reading the netlists of the first slice that ran at
+typical, and from runs of that slice. Their numbers follow the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - The trim reference filter (about 20 kOhm and 18 pF) is pulled to
+       0.72 V while VDD ramps, because the line switches conduct into their
+       wells, and it is still 85 mV low at reset release. The search runs at
+       about half the settled LSB and the VREF pin sits 3 to 9 mV low for
+       microseconds.
+     - blocks flag, residual, trim rows at ss
+     - A 0.5 kOhm, 0.25 pF reference, PMOS line switches with their n-wells
+       on that reference, and a small charge-sharing MIM on each line.
+     - ``benches/trim_driver.sp`` prints the gate settling after every kind
+       of change and the reference's settling after a VDD ramp; the trim
+       bench at every corner.
+   * - 10
+     - The divider's capacitive ratio is 0.435 with the comparator's input
+       capacitors, so a fast droop reads as no droop for 15 clocks, and the
+       input capacitor held at VREF is dumped onto TAP when CAL drops.
+     - blocks flag for fast droop
+     - No input capacitors, and the upper MIM tuned with every load on TAP.
+     - Row rail_step (``benches/railstep.sp``) at every corner, and the
+       planted fault ``divider_upper_mim``. The dump at CAL's fall is read by
+       the startup bench (rows startup_trip and startup_trip_rail).
+   * - 11
+     - INP and INN hang on two separate reference branches during
+       calibration, left several mV apart by start-up, and the search trims
+       the gap into the code.
+     - blocks flag, residual
+     - Both inputs on the VREF node during calibration; INN on REFN, a copy
+       of TAP's network, in normal operation.
+     - The startup bench powers up with the rail at 1.62, 1.80 and 1.98 V,
+       calibrates, and reads the trip point after DONE at the comparator
+       input and on the rail, at every corner.
+   * - 12
+     - The half-LSB branch (two units in series) gives 0.17 LSB.
+     - blocks residual
+     - One device of unit width and L 1.6 um.
+     - The trim bench prints half_lsb (row half_branch).
+   * - 13
+     - The offset bench starts from a settled operating point, the trim and
+       delay benches drive the core through 100 Ohm, and the slice bench
+       never steps the rail.
+     - wrong flag, residual, trim rows
+     - The startup bench calibrates from a VDD ramp; the kickback bench
+       compares the trip point in normal operation, through the divider and
+       mux, with the core's own at codes 0 and +-31; the slice bench steps the
+       rail four times and counts flags against RAIL/2 and VREF.
+     - Rows startup_settle, startup_trip, startup_trip_rail, kickback_trip,
+       rail_flags and rail_step.

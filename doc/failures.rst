@@ -44,41 +44,86 @@ Fix: the trim bench now keeps one transient running and changes the code and
 the input with alter late in each reset phase, so every decision is taken in
 the periodic state of normal operation.
 
-Open: trim gate settling at ss
-------------------------------
+Trim reference pulled down while VDD ramps
+------------------------------------------
 
-Turning the MSB line on draws about 15 fC from the 20 pF filter capacitor of
-the trim reference, and the dip recovers only through the 20 kOhm branch. At
-ss the MSB gate settles within 1 mV after 3.41 ns, against a budget of
-1.0 ns, after three recorded attempts (5 mV low at 1.0 ns with 10 pF and
-2.8 kOhm, 1.3 mV low with 20 pF and 2 kOhm, 3.41 ns with 20 pF and 20 kOhm;
-40 pF gave 2.22 ns). A lower branch resistance moved the normal-mode trip
-point through the VREF pin's source resistance.
+The trim gates took VREF through a 20 kOhm and 18 pF filter (about 0.4 us),
+and the line switches were transmission gates with their n-wells on VDD.
+While VDD ramped, those wells sat below the filter node, so the filter was
+pulled to 0.72 V and was still 85 mV low at reset release. The search then
+ran at about half the settled LSB, and the user's 1 kOhm carried the recharge,
+so the VREF pin sat 3 to 9 mV low for microseconds. The MSB gate also settled
+within 1 mV only 3.41 ns after a change at ss, after three recorded attempts
+at a large filter (5 mV low at 1.0 ns with 10 pF and 2.8 kOhm, 1.3 mV low with
+20 pF and 2 kOhm, 3.41 ns with 20 pF and 20 kOhm).
 
-Open: half-LSB branch
----------------------
+Fix: the filter is now about 0.5 kOhm and 0.25 pF, so a line's kick is
+replaced within the discarded decision instead of being held for
+microseconds. Each line switch is a single low-threshold PMOS whose n-well
+sits on the filtered reference, so no junction of a line faces VDD, and an
+NMOS pulls an idle line to VSS. A small MIM from each line to its driver's
+inverter output hands the line most of its charge from VDD as it turns on.
+The block bench ``benches/trim_driver.sp`` (``make blocks``) gives the gate
+within 1 mV 3.32 ns after the worst change at ss against 3.75 ns, and the
+reference within 0.1 mV 34 to 39 ns after a 5 ns VDD ramp at every corner.
+The kick MIM is sized at ss and over-compensates at tt and ff, where the gate
+takes 4.17 ns and 6.26 ns.
 
-The half branch (two units in series) shifts the trip point by about
-0.17 LSB, not 0.5 LSB, because the middle node of the stack discharges
-first. The search therefore rounds only part of the way to the nearest code.
+Half-LSB branch with a middle node
+----------------------------------
 
-Open: TAP's capacitive ratio
-----------------------------
+The half branch (two units in series) shifted the trip point by about
+0.17 LSB, not 0.5 LSB, because the middle node of the stack discharges first,
+so the search rounded only part of the way to the nearest code.
 
-The divider's upper MIM was sized for about 0.19 pF on TAP. The comparator's
-0.5 pF input capacitors came later, so a fast rail step again lands TAP away
-from RAIL/2 until the resistors settle it. The upper MIM and the reference
-branches must grow by the same amount.
+Fix: one device of the unit's width and L 1.6 um, with no middle node. On the
+schematic the trim bench at ss gives 0.547 LSB (own row half_branch).
 
-Open: trip point on the rail after calibration
-----------------------------------------------
+TAP's capacitive ratio
+----------------------
 
-The offset bench reads each trip point both at the comparator input and on
-RAIL/2 against the DC reference. At tt on the nominal netlist the residual is
-0.05 mV at the comparator input but 3.9 mV on the rail, and the pre-trim
-point differs by 3.3 mV between the two read-outs. The source networks
-(about 120 ns) and the trim reference filter (about 0.4 us) are still
-settling when the searches run. In the slice bench the VREF pin starts about
-11 mV below its source after power-up and is still 3 mV low 400 ns later
-(``doc/slice_tt.png``), as the trim reference filter recharges through the
-reference's 1 kOhm.
+The divider's upper MIM was sized for about 0.19 pF on TAP, and the
+comparator's 0.5 pF input capacitors came later, so a 1.98 to 1.69 V rail
+step from a settled start left the comparator input reading no droop for 15
+clocks at tt.
+
+Fix: the input capacitors are gone (the mux's switches are wide enough that
+the inputs settle within a reset phase without them), and the upper MIM was
+tuned on the real clocked core to 29.6 um a side. The block bench
+``benches/input_network.sp`` gives dTAP/dRAIL within 0.5% of one half at
+every corner, and INP within 0.54 mV of RAIL/2 2.5 ns after both steps. The
+rail-step row of the slice (``benches/railstep.sp``) checks FLAG one clock
+after each step.
+
+Two reference branches left apart by start-up
+---------------------------------------------
+
+INP hung on one reference branch and INN on another during calibration, each
+of about 130 ns. Start-up left them 10.5 mV apart at reset release at tt with
+the rail at 1.98 V, and the search trimmed that gap into the code, so the trip
+point after DONE was 7.3 mV off.
+
+Fix: both inputs sit on the VREF node during calibration. In normal operation
+INN moves to REFN, a copy of TAP's network fed from VREF, so that the pair's
+kickback builds the same level on both inputs. With INN on VREF itself, INP
+minus INN was 5.7 mV two clocks after CAL fell and still 1.2 mV 95 ns later.
+
+Core too slow once drawn
+------------------------
+
+The first drawing of the core gave a clock-to-output delay of 0.80 ns at tt
+and ff against the 0.465 ns of the schematic, and at ss half the decisions
+of the core's delay bench were wrong or late. DIP and DIN carried about
+57 fF of wiring each against the 12 fF guessed in the schematic, and at ss
+the W 1 um reset PMOS brought DIP only to 1.19 V of 1.62 V before the edge.
+
+Fix: a stronger reset (W 3 um), tail (W 6 um), clock inverter and latch, a
+tighter drawing with the DIP, DIN and TAIL columns clear of the driver rows,
+and the DIP and DIN lanes swapped so that their wiring differs by 1.7 fF, not
+2.1 fF (the larger difference showed as a built-in offset of several mV). The
+extracted core then gives 0.451 ns at tt, 0.685 ns at ss and 0.369 ns at ff
+(signoff/core.toml, row delay_core), and the slice's delay bench gives 1.050 ns
+at ss at 5 mV against the 1.1 ns limit. The core's own 0.55 ns at ss stays
+missed after three recorded attempts: the original sizes (decisions wrong),
+the sizes above (0.685 ns), and a larger latch (0.704 ns, since its own wiring
+grew). The core's power rose with the larger devices.

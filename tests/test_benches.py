@@ -9,6 +9,7 @@ import delay_post
 import measure
 import offset_post
 import power_post
+import railstep_post
 import slice_post
 import trim
 
@@ -228,3 +229,37 @@ def test_trim_sweep_reads_a_latch_still_resolving_by_its_larger_output():
     expected = 1e-3 - np.arange(-31, 32) * 1.6e-3
     assert np.max(np.abs(trips - expected)) <= 0.03e-3
     assert bench.undecided > 0
+
+
+def railstep_table(late_cycles=0):
+    """A railstep run whose FLAG follows RAIL/2 against VREF, late_cycles clocks late after each step."""
+    time = np.arange(0, 204e-9, 5e-12)
+    clock = clock_wave(time, start=1e-9)
+    rail = np.full_like(time, 1.98)
+    for end, level in railstep_post.STEPS:
+        rail[time > end] = level
+    edges = 1e-9 + PERIOD * np.arange(82)
+    flag = np.zeros_like(time)
+    for edge in edges:
+        seen = np.interp(edge - late_cycles * PERIOD, time, rail)
+        flag[time >= edge + 1.0e-9] = VDD if seen / 2 < 0.85 else 0.0
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(rail)": rail,
+        "v(flag)": flag,
+        "v(xana.clkc)": clock,
+        "v(xana.inp)": rail / 2,
+        "v(xana.inn)": np.full_like(time, 0.85),
+        "v(xana.tap)": rail / 2,
+    }
+
+
+def test_railstep_passes_a_flag_that_follows_within_one_clock():
+    figures = railstep_post.figures(railstep_table())
+    assert figures["wrong_flags"] == 0
+    assert figures["decisions_judged"] >= 60
+
+
+def test_railstep_catches_a_flag_two_clocks_late():
+    assert railstep_post.figures(railstep_table(late_cycles=2))["wrong_flags"] == 3

@@ -45,17 +45,4 @@ C {lab_pin.sym} 480 20 0 1 {name=l20 lab=DIN}
 C {lab_pin.sym} 480 40 0 1 {name=l21 lab=TAIL}
 C {lab_pin.sym} 480 60 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 480 80 0 1 {name=l23 lab=VSS}
-C {capa.sym} 0 400 0 0 {name=Cw_DIP m=1 value=12f}
-C {lab_pin.sym} 0 370 0 1 {name=l24 lab=DIP}
-C {lab_pin.sym} 0 430 0 1 {name=l25 lab=VSS}
-T {wire load estimate} -60 440 0 0 0.15 0.15 {}
-C {capa.sym} 200 400 0 0 {name=Cw_DIN m=1 value=12f}
-C {lab_pin.sym} 200 370 0 1 {name=l26 lab=DIN}
-C {lab_pin.sym} 200 430 0 1 {name=l27 lab=VSS}
-T {wire load estimate} 140 440 0 0 0.15 0.15 {}
-C {capa.sym} 400 400 0 0 {name=Cw_TAIL m=1 value=12f}
-C {lab_pin.sym} 400 370 0 1 {name=l28 lab=TAIL}
-C {lab_pin.sym} 400 430 0 1 {name=l29 lab=VSS}
-T {wire load estimate} 340 440 0 0 0.15 0.15 {}
-T {DIP, DIN and TAIL run through the pair and both trim rows} -100 520 0 0 0.2 0.2 {}
 T {Typed out by xschem/core_schematics.py; edit the script, not this sheet} -200 -1200 0 0 0.3 0.3 {}

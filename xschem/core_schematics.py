@@ -54,12 +54,6 @@ class Sheet:
         self.label(x - 20, y, body, False)
         self.text(x - 60, y + 40, reason, 0.15)
 
-    def wire_load(self, net, x, y, value):
-        self.lines.append("C {capa.sym} %d %d 0 0 {name=Cw_%s m=1 value=%s}" % (x, y, net, value))
-        self.label(x, y - 30, net, True)
-        self.label(x, y + 30, "VSS", True)
-        self.text(x - 60, y + 40, "wire load estimate", 0.15)
-
     def code(self, x, y, name, value):
         self.lines.append("C {code_shown.sym} %d %d 0 0 {name=%s only_toplevel=false value=\"%s\"}" % (x, y, name, value))
 
@@ -134,30 +128,21 @@ def comparator(path):
 
     # tail, reset and clock inverter
     sheet.text(-300, -460, "tail and reset", 0.3)
-    sheet.fet("MTAIL", "nfet_01v8", -200, -300, "TAIL", "CLK", "VSS", "VSS", 2, 0.15, "wide, short: TAIL near 0.1 V in evaluation")
-    sheet.fet("MRSTP", "pfet_01v8", 40, -300, "DIP", "CLK", "VDD", "VDD", 1, 0.15, "resets DIP within the low phase")
-    sheet.fet("MRSTN", "pfet_01v8", 280, -300, "DIN", "CLK", "VDD", "VDD", 1, 0.15, "resets DIN within the low phase")
-    sheet.fet("MCKP", "pfet_01v8", 520, -360, "CLKB", "CLK", "VDD", "VDD", 1, 0.15, "local clock inverter")
-    sheet.fet("MCKN", "nfet_01v8", 520, -220, "CLKB", "CLK", "VSS", "VSS", 0.5, 0.15, "local clock inverter")
+    sheet.fet("MTAIL", "nfet_01v8", -200, -300, "TAIL", "CLK", "VSS", "VSS", 6, 0.15, "TAIL near 30 mV in evaluation at ss")
+    sheet.fet("MRSTP", "pfet_01v8", 40, -300, "DIP", "CLK", "VDD", "VDD", 3, 0.15, "full reset of DIP at ss")
+    sheet.fet("MRSTN", "pfet_01v8", 280, -300, "DIN", "CLK", "VDD", "VDD", 3, 0.15, "full reset of DIN at ss")
+    sheet.fet("MCKP", "pfet_01v8", 520, -360, "CLKB", "CLK", "VDD", "VDD", 2, 0.15, "local clock inverter")
+    sheet.fet("MCKN", "nfet_01v8", 520, -220, "CLKB", "CLK", "VSS", "VSS", 1.5, 0.15, "fast fall: CLKB starts the latch")
 
     # latch
     sheet.text(800, -460, "latch", 0.3)
-    sheet.fet("MLT", "pfet_01v8", 900, -360, "LT", "CLKB", "VDD", "VDD", 2, 0.15, "latch tail, feeds both sides")
-    sheet.fet("MLPP", "pfet_01v8", 800, -180, "OUTP", "OUTN", "LT", "VDD", 1, 0.15, "regeneration, 2x the nmos")
-    sheet.fet("MLPN", "pfet_01v8", 1040, -180, "OUTN", "OUTP", "LT", "VDD", 1, 0.15, "regeneration, 2x the nmos")
-    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 0.5, 0.15, "small: low load on OUTP")
-    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 0.5, 0.15, "small: low load on OUTN")
+    sheet.fet("MLT", "pfet_01v8", 900, -360, "LT", "CLKB", "VDD", "VDD", 8, 0.15, "latch tail, feeds both sides")
+    sheet.fet("MLPP", "pfet_01v8", 800, -180, "OUTP", "OUTN", "LT", "VDD", 4, 0.15, "outruns MDP once DIP is near 1 V")
+    sheet.fet("MLPN", "pfet_01v8", 1040, -180, "OUTN", "OUTP", "LT", "VDD", 4, 0.15, "outruns MDN once DIN is near 1 V")
+    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
+    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
     sheet.fet("MDP", "nfet_01v8", 1280, -180, "OUTP", "DIP", "VSS", "VSS", 1, 0.15, "holds OUTP low until DIP falls")
     sheet.fet("MDN", "nfet_01v8", 1520, -180, "OUTN", "DIN", "VSS", "VSS", 1, 0.15, "holds OUTN low until DIN falls")
-
-    # input reservoirs and wire loads
-    sheet.text(1280, -460, "input reservoirs", 0.3)
-    sheet.mim("CINP", 1300, -360, "INP", "VSS", 15.8, 15.8, 1,
-              "0.5 pF, holds the kickback off the pair gates")
-    sheet.mim("CINN", 1540, -360, "INN", "VSS", 15.8, 15.8, 1,
-              "0.5 pF, matched to CINP")
-    sheet.wire_load("INP", 1760, -360, "8f")
-    sheet.wire_load("INN", 1960, -360, "8f")
 
     # input pair, one unit per instance
     sheet.text(-300, 140, "input pair: %d units a side, each its own instance" % PAIR_UNITS, 0.3)
@@ -171,42 +156,51 @@ def comparator(path):
     sheet.write(path)
 
 
-# gate drivers
-LINE_TG_N, LINE_TG_P, LINE_PULL = 1.5, 0.75, 0.21
+# gate drivers and trim reference
+SWITCH_W, PULL_W, LOGIC_W = 1.6, 0.105, 0.42
+COMPENSATION_AREA, HOLD_AREA = 6.5, 4.8
+HALF_L = 1.3
+FILTER_R_W, FILTER_R_L, FILTER_C = 1.41, 1, 11
 
 
 def driver(sheet, x, y, tag, first, second, line, weight, title):
-    """The line follows VREFF when first and second are high, else VSS; break before make."""
-    logic = max(1, weight // 2)
-    node = lambda suffix: "%s_%s" % (tag, suffix)
+    """The line follows VREFF when first and second are high, else VSS."""
+    off = "%s_OFF" % tag
+    on = "%s_ON" % tag
+    stack = "%s_X" % tag
+    logic = max(1, weight // 4)
+    inverter = max(1, weight // 2)
     sheet.text(x - 100, y - 160, title, 0.25)
-    sheet.fet("M%sNAP" % tag, "pfet_01v8", x, y, node("RB"), first, "VDD", "VDD", 1.68, 0.15, "decode")
-    sheet.fet("M%sNBP" % tag, "pfet_01v8", x + 240, y, node("RB"), second, "VDD", "VDD", 1.68, 0.15, "decode")
-    sheet.fet("M%sNAN" % tag, "nfet_01v8", x, y + 200, node("RB"), first, node("NX"), "VSS", 1.68, 0.15, "decode")
-    sheet.fet("M%sNBN" % tag, "nfet_01v8", x + 240, y + 200, node("NX"), second, "VSS", "VSS", 1.68, 0.15, "decode")
-    sheet.fet("M%sIP" % tag, "pfet_01v8", x + 480, y, node("R"), node("RB"), "VDD", "VDD", 1.68, 0.15, "decode")
-    sheet.fet("M%sIN" % tag, "nfet_01v8", x + 480, y + 200, node("R"), node("RB"), "VSS", "VSS", 0.84, 0.15, "decode")
-    # pull-down gate: NOR(R, ON)
-    wp, wn = 1.68 * logic, 0.42 * logic
-    sheet.fet("M%sDAP" % tag, "pfet_01v8", x + 720, y, node("DX"), node("R"), "VDD", "VDD", wp, 0.15, "break before make")
-    sheet.fet("M%sDBP" % tag, "pfet_01v8", x + 960, y, node("PD"), node("ON"), node("DX"), "VDD", wp, 0.15, "break before make")
-    sheet.fet("M%sDAN" % tag, "nfet_01v8", x + 720, y + 200, node("PD"), node("R"), "VSS", "VSS", wn, 0.15, "break before make")
-    sheet.fet("M%sDBN" % tag, "nfet_01v8", x + 960, y + 200, node("PD"), node("ON"), "VSS", "VSS", wn, 0.15, "break before make")
-    # pass gate enable: NOR(RB, PD)
-    sheet.fet("M%sOAP" % tag, "pfet_01v8", x + 1200, y, node("OX"), node("RB"), "VDD", "VDD", wp, 0.15, "scaled with the line")
-    sheet.fet("M%sOBP" % tag, "pfet_01v8", x + 1440, y, node("ON"), node("PD"), node("OX"), "VDD", wp, 0.15, "scaled with the line")
-    sheet.fet("M%sOAN" % tag, "nfet_01v8", x + 1200, y + 200, node("ON"), node("RB"), "VSS", "VSS", wn, 0.15, "scaled with the line")
-    sheet.fet("M%sOBN" % tag, "nfet_01v8", x + 1440, y + 200, node("ON"), node("PD"), "VSS", "VSS", wn, 0.15, "scaled with the line")
-    sheet.fet("M%sEP" % tag, "pfet_01v8", x + 1680, y, node("ONB"), node("ON"), "VDD", "VDD", 0.84 * logic, 0.15, "scaled with the line")
-    sheet.fet("M%sEN" % tag, "nfet_01v8", x + 1680, y + 200, node("ONB"), node("ON"), "VSS", "VSS", 0.42 * logic, 0.15, "scaled with the line")
-    # line switches, binary weighted with the line
-    sheet.fet("M%sTN" % tag, "nfet_01v8_lvt", x + 1920, y, line, node("ON"), "VREFF", "VSS",
-              "%d*wtn" % weight, 0.15, "lvt: passes VREFF at ss")
-    sheet.fet("M%sTP" % tag, "pfet_01v8_lvt", x + 2160, y, "VREFF", node("ONB"), line, "VDD",
-              "%d*wtp" % weight, 0.35, "lvt: passes VREFF at ss")
-    sheet.fet("M%sPD" % tag, "nfet_01v8", x + 2160, y + 200, line, node("PD"), "VSS", "VSS",
+
+    # decode the select
+    sheet.fet("M%sAP" % tag, "pfet_01v8", x, y, off, first, "VDD", "VDD", LOGIC_W * logic, 0.15, "nand")
+    sheet.fet("M%sBP" % tag, "pfet_01v8", x + 240, y, off, second, "VDD", "VDD", LOGIC_W * logic, 0.15, "nand")
+    sheet.fet("M%sAN" % tag, "nfet_01v8", x, y + 200, off, first, stack, "VSS", LOGIC_W * logic, 0.15, "nand")
+    sheet.fet("M%sBN" % tag, "nfet_01v8", x + 240, y + 200, stack, second, "VSS", "VSS", LOGIC_W * logic, 0.15, "nand")
+    sheet.fet("M%sIP" % tag, "pfet_01v8", x + 480, y, on, off, "VDD", "VDD", LOGIC_W * inverter, 0.15,
+              "scaled with CK, ON rises in under 1 ns at ss")
+    sheet.fet("M%sIN" % tag, "nfet_01v8", x + 480, y + 200, on, off, "VSS", "VSS", LOGIC_W * inverter, 0.15, "drives CK")
+
+    # switch the line
+    # The PMOS well sits on VREFF, so no junction of the line faces VDD while it ramps. With its
+    # source at VREFF the PMOS turns on only below VREFF - |Vtp|, after the pull-down has let go.
+    sheet.fet("M%sTP" % tag, "pfet_01v8_lvt", x + 720, y, line, off, "VREFF", "VREFF",
+              "%d*wsw" % weight, 0.35, "lvt: 0.85 V of drive at ss; settles the held line")
+    sheet.fet("M%sPD" % tag, "nfet_01v8", x + 720, y + 200, line, off, "VSS", "VSS",
               "max(0.42, %d*wpd)" % weight, 0.15, "idle line to VSS")
-    sheet.wire_load(line, x + 2400, y + 100, "%gf" % (2 + 0.3 * weight))
+
+    # lend the line its charge from VDD
+    # ON rises as the line connects and pushes most of the line's charge into it, so the 1 kOhm
+    # source has little to replace. ON falls after the PMOS is off, into a line held at VSS.
+    side = round((COMPENSATION_AREA * weight) ** 0.5, 1)
+    sheet.mim("C%sK" % tag, x + 960, y + 100, line, on, side, side, 1, "with CxH, ON's swing brings the line near 0.85 V at ss")
+
+    # hold the line through evaluation
+    # The falling TAIL pulls every line down through the units' gate capacitance. Both capacitors
+    # scale with the weight, so that the sag is the same fraction for every bit and the wiring's
+    # fixed load no longer favours the small bits.
+    side = round((HOLD_AREA * weight) ** 0.5, 1)
+    sheet.mim("C%sH" % tag, x + 1200, y + 100, line, "VSS", side, side, 1, "about 23 fF a unit with CxK")
 
 
 def trim_array(path):
@@ -214,18 +208,20 @@ def trim_array(path):
     sheet.ports(-700, -400, [("DIP", "io"), ("DIN", "io"), ("TAIL", "io"), ("VREF", "in"), ("SIGN", "in"),
                              ("MAG4", "in"), ("MAG3", "in"), ("MAG2", "in"), ("MAG1", "in"), ("MAG0", "in"),
                              ("HALF", "in"), ("VDD", "io"), ("VSS", "io")])
-    sheet.code(-700, -640, "unit", ".param wu=%s lu=%s wtn=%s wtp=%s wpd=%s"
-               % (UNIT_W, UNIT_L, LINE_TG_N, LINE_TG_P, LINE_PULL))
+    sheet.code(-700, -640, "unit", ".param wu=%s lu=%s lh=%s wsw=%s wpd=%s"
+               % (UNIT_W, UNIT_L, HALF_L, SWITCH_W, PULL_W))
     sheet.text(-700, -700, "Unit device, the same as in the comparator pair; line switches per unit of weight", 0.25)
 
-    # filtered reference
-    sheet.text(-300, -520, "filtered reference", 0.3)
-    sheet.resistor("RF", -200, -360, "VREF", "VREFF", "VSS", 0.35, 20, "about 20 kOhm: keeps the VREF node unloaded")
-    sheet.mim("CF", 40, -360, "VREFF", "VSS", 30, 30, 10, "20 pF: holds VREFF as lines switch")
+    # filter the trim reference
+    sheet.text(-300, -520, "trim reference", 0.3)
+    sheet.resistor("RF", -200, -360, "VREF", "VREFF", "VSS", FILTER_R_W, FILTER_R_L,
+                   "about 0.5 kOhm, tau near 0.2 ns with CF")
+    sheet.mim("CF", 40, -360, "VREFF", "VSS", FILTER_C, FILTER_C, 1,
+              "0.25 pF: kept small, because a large CF holds a line's kick for longer than a decision")
     sheet.fet("MSIP", "pfet_01v8", 320, -420, "SIGNB", "SIGN", "VDD", "VDD", 0.84, 0.15, "sign inverter")
     sheet.fet("MSIN", "nfet_01v8", 320, -280, "SIGNB", "SIGN", "VSS", "VSS", 0.42, 0.15, "sign inverter")
 
-    # trim units, one per instance
+    # place the trim units, one per instance
     y = 0
     sheet.text(-300, y - 60, "trim units: 2^b units a side for MAG b, drain on DIP or DIN, source on TAIL", 0.3)
     for bit in range(5):
@@ -236,13 +232,13 @@ def trim_array(path):
             sheet.fet("MUN%d_%d" % (bit, index), "nfet_01v8_lvt", -200 + 240 * column, y + 300, "DIN", "GN%d" % bit,
                       "TAIL", "VSS", "wu", "lu", "trim unit, same as a pair unit")
         y += 500
-    sheet.text(-300, y - 60, "half-LSB branches: two units in series", 0.3)
-    sheet.fet("MHP0", "nfet_01v8_lvt", -200, y + 100, "DIP", "GHP", "HP", "VSS", "wu", "lu", "two units in series")
-    sheet.fet("MHP1", "nfet_01v8_lvt", 40, y + 100, "HP", "GHP", "TAIL", "VSS", "wu", "lu", "two units in series")
-    sheet.fet("MHN0", "nfet_01v8_lvt", -200, y + 300, "DIN", "GHN", "HN", "VSS", "wu", "lu", "two units in series")
-    sheet.fet("MHN1", "nfet_01v8_lvt", 40, y + 300, "HN", "GHN", "TAIL", "VSS", "wu", "lu", "two units in series")
+    sheet.text(-300, y - 60, "half-LSB branches", 0.3)
+    sheet.fet("MHP", "nfet_01v8_lvt", -200, y + 100, "DIP", "GHP", "TAIL", "VSS", "wu", "lh",
+              "unit width, L from the extracted core at ss for half a step")
+    sheet.fet("MHN", "nfet_01v8_lvt", -200, y + 300, "DIN", "GHN", "TAIL", "VSS", "wu", "lh",
+              "unit width, L from the extracted core at ss for half a step")
 
-    # gate drivers
+    # drive the gates, the half lines as weight 2 for their gate area
     x0, y0 = 4400, 0
     row = 0
     for bit in range(5):
@@ -265,10 +261,6 @@ def core(path, comparator_pins, trim_pins):
                              ("HALF", "in"), ("OUTP", "out"), ("OUTN", "out"), ("VDD", "io"), ("VSS", "io")])
     sheet.instance("comparator.sym", "xcmp", 0, 0, {p: v for p, v in comparator_pins.items()})
     sheet.instance("trim_array.sym", "xtrim", 400, 0, {p: v for p, v in trim_pins.items()})
-    sheet.wire_load("DIP", 0, 400, "12f")
-    sheet.wire_load("DIN", 200, 400, "12f")
-    sheet.wire_load("TAIL", 400, 400, "12f")
-    sheet.text(-100, 520, "DIP, DIN and TAIL run through the pair and both trim rows", 0.2)
     sheet.write(path)
 
 

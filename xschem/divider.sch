@@ -172,14 +172,14 @@ C {lab_pin.sym} 450 0 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 430 -30 0 0 {name=l51 lab=VSS}
 T {same unit} 560 -35 0 0 0.2 0.2 {}
 T {Bridges} 840 -920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=29.92 L=29.92 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -810 0 1 {name=l52 lab=TAP}
 C {lab_pin.sym} 900 -750 0 1 {name=l53 lab=RAIL}
-T {lower bridge plus TAP load and string poly} 1010 -785 0 0 0.2 0.2 {}
+T {lower bridge plus INP load and string poly} 1010 -785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -560 0 0 {name=C2 model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -590 0 1 {name=l54 lab=TAP}
 C {lab_pin.sym} 900 -530 0 1 {name=l55 lab=VSS}
 T {bulk of TAP capacitance, against kickback} 1010 -565 0 0 0.2 0.2 {}
-T {C1 exceeds C2 by the load on TAP, 191 fF for the mux and a 150 fF pair estimate,
-plus the poly capacitance of one string. A rail step then lands at RAIL/2 at once.
-Resize C1 when the comparator's input capacitance is known.} 840 -440 0 0 0.25 0.25 {}
+T {C1 exceeds C2 by the load that INP puts on TAP (the mux switches and the clocked input pair)
+plus the string poly, so a rail step lands at RAIL/2 at once. It was sized on the clocked core at
+tt, ss and ff, and the mux's REFN network copies C1 and C2, so resize all four together.} 840 -440 0 0 0.25 0.25 {}

@@ -13,253 +13,243 @@ C {opin.sym} -200 -1280 0 0 {name=p4 lab=INP}
 C {opin.sym} -200 -1240 0 0 {name=p5 lab=INN}
 C {iopin.sym} -200 -1200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 -1160 0 0 {name=p7 lab=VSS}
-T {CAL inverters} 40 -1420 0 0 0.3 0.3 {}
+T {CAL chain} 40 -1420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -1320 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -1350 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 80 -1320 0 0 {name=l9 lab=CAL}
-C {lab_pin.sym} 120 -1290 0 1 {name=l10 lab=CALB}
-C {lab_pin.sym} 120 -1320 0 1 {name=l11 lab=VDD}
-T {minimum inverter, static load} 210 -1325 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -1350 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 80 -1320 0 0 {name=l2 lab=CAL}
+C {lab_pin.sym} 120 -1290 0 1 {name=l3 lab=CALB}
+C {lab_pin.sym} 120 -1320 0 1 {name=l4 lab=VDD}
+T {minimum inverter} 210 -1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -1200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -1230 0 1 {name=l12 lab=CALB}
-C {lab_pin.sym} 80 -1200 0 0 {name=l13 lab=CAL}
-C {lab_pin.sym} 120 -1170 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 120 -1200 0 1 {name=l15 lab=VSS}
-T {minimum inverter, static load} 210 -1205 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -1230 0 1 {name=l5 lab=CALB}
+C {lab_pin.sym} 80 -1200 0 0 {name=l6 lab=CAL}
+C {lab_pin.sym} 120 -1170 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 120 -1200 0 1 {name=l8 lab=VSS}
+T {minimum inverter} 210 -1205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 -1320 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 570 -1350 0 1 {name=l16 lab=VDD}
-C {lab_pin.sym} 530 -1320 0 0 {name=l17 lab=CALB}
-C {lab_pin.sym} 570 -1290 0 1 {name=l18 lab=CALBUF}
-C {lab_pin.sym} 570 -1320 0 1 {name=l19 lab=VDD}
-T {same as CAL inverter} 660 -1325 0 0 0.2 0.2 {}
+C {lab_pin.sym} 570 -1350 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 530 -1320 0 0 {name=l10 lab=CALB}
+C {lab_pin.sym} 570 -1290 0 1 {name=l11 lab=CALD}
+C {lab_pin.sym} 570 -1320 0 1 {name=l12 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -1200 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 570 -1230 0 1 {name=l20 lab=CALBUF}
-C {lab_pin.sym} 530 -1200 0 0 {name=l21 lab=CALB}
-C {lab_pin.sym} 570 -1170 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 570 -1200 0 1 {name=l23 lab=VSS}
-T {same as CAL inverter} 660 -1205 0 0 0.2 0.2 {}
-T {INN side copies} 940 -1420 0 0 0.3 0.3 {}
+C {lab_pin.sym} 570 -1230 0 1 {name=l13 lab=CALD}
+C {lab_pin.sym} 530 -1200 0 0 {name=l14 lab=CALB}
+C {lab_pin.sym} 570 -1170 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 570 -1200 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -1320 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -1350 0 1 {name=l24 lab=VDD}
-C {lab_pin.sym} 980 -1320 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 1020 -1290 0 1 {name=l26 lab=TIE_HIGH}
-C {lab_pin.sym} 1020 -1320 0 1 {name=l27 lab=VDD}
-T {copy of CAL inverter} 1110 -1325 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -1350 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 980 -1320 0 0 {name=l18 lab=CALD}
+C {lab_pin.sym} 1020 -1290 0 1 {name=l19 lab=CALE}
+C {lab_pin.sym} 1020 -1320 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -1200 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -1230 0 1 {name=l28 lab=TIE_HIGH}
-C {lab_pin.sym} 980 -1200 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} 1020 -1170 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 1020 -1200 0 1 {name=l31 lab=VSS}
-T {copy of CAL inverter} 1110 -1205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -1320 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1
+C {lab_pin.sym} 1020 -1230 0 1 {name=l21 lab=CALE}
+C {lab_pin.sym} 980 -1200 0 0 {name=l22 lab=CALD}
+C {lab_pin.sym} 1020 -1170 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1020 -1200 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 -1320 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1470 -1350 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} 1430 -1320 0 0 {name=l33 lab=TIE_HIGH}
-C {lab_pin.sym} 1470 -1290 0 1 {name=l34 lab=TIE_LOW}
-C {lab_pin.sym} 1470 -1320 0 1 {name=l35 lab=VDD}
-T {copy of CAL inverter} 1560 -1325 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1470 -1350 0 1 {name=l25 lab=TAP}
+C {lab_pin.sym} 1430 -1320 0 0 {name=l26 lab=CALE}
+C {lab_pin.sym} 1470 -1290 0 1 {name=l27 lab=CALF}
+C {lab_pin.sym} 1470 -1320 0 1 {name=l28 lab=TAP}
+T {lvt, pulls up from TAP near 0.85 V} 1560 -1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 -1200 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1470 -1230 0 1 {name=l36 lab=TIE_LOW}
-C {lab_pin.sym} 1430 -1200 0 0 {name=l37 lab=TIE_HIGH}
-C {lab_pin.sym} 1470 -1170 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 1470 -1200 0 1 {name=l39 lab=VSS}
-T {copy of CAL inverter} 1560 -1205 0 0 0.2 0.2 {}
-T {The INN switches take their gates from a copy of the CAL inverter pair,
-so both inputs see the same gate networks behind the switch channels.} 40 -1100 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1470 -1230 0 1 {name=l29 lab=CALF}
+C {lab_pin.sym} 1430 -1200 0 0 {name=l30 lab=CALE}
+C {lab_pin.sym} 1470 -1170 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1470 -1200 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -1320 0 0 {name=M19 L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 -1350 0 1 {name=l33 lab=REFN}
+C {lab_pin.sym} 1880 -1320 0 0 {name=l34 lab=CALE}
+C {lab_pin.sym} 1920 -1290 0 1 {name=l35 lab=CALG}
+C {lab_pin.sym} 1920 -1320 0 1 {name=l36 lab=REFN}
+T {copy of M17 on REFN} 2010 -1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -1200 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -1230 0 1 {name=l37 lab=CALG}
+C {lab_pin.sym} 1880 -1200 0 0 {name=l38 lab=CALE}
+C {lab_pin.sym} 1920 -1170 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1920 -1200 0 1 {name=l40 lab=VSS}
+T {The PMOS gates of the TAP and REFN switches come from inverters powered by TAP and REFN,
+so they sit at their own source and keep those switches open while VDD is low.
+CALE, CALF and CALG come two stages after CALB and CALD, so on the way out of
+calibration the VREF switches open before the TAP and REFN switches close.} 40 -1110 0 0 0.25 0.25 {}
 T {TAP to INP} 40 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -860 0 0 {name=M1 L=0.15 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -860 0 0 {name=M1 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 -890 0 1 {name=l40 lab=TAP}
-C {lab_pin.sym} 80 -860 0 0 {name=l41 lab=CALB}
-C {lab_pin.sym} 120 -830 0 1 {name=l42 lab=INP}
-C {lab_pin.sym} 120 -860 0 1 {name=l43 lab=VSS}
-T {lvt, 2.5 kOhm at ss and 0.85 V} 210 -865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -740 0 0 {name=M2 L=0.35 W=8 nf=2 mult=1
+C {lab_pin.sym} 120 -890 0 1 {name=l41 lab=TAP}
+C {lab_pin.sym} 80 -860 0 0 {name=l42 lab=CALE}
+C {lab_pin.sym} 120 -830 0 1 {name=l43 lab=INP}
+C {lab_pin.sym} 120 -860 0 1 {name=l44 lab=VSS}
+T {lvt, wide so that INP settles on TAP before each decision at ss} 210 -865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -740 0 0 {name=M2 L=0.35 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 -770 0 1 {name=l44 lab=TAP}
-C {lab_pin.sym} 80 -740 0 0 {name=l45 lab=CALBUF}
-C {lab_pin.sym} 120 -710 0 1 {name=l46 lab=INP}
-C {lab_pin.sym} 120 -740 0 1 {name=l47 lab=VDD}
-T {lvt, 2.5 kOhm at ss and 0.85 V} 210 -745 0 0 0.2 0.2 {}
-T {VREF branch to INP} 490 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 -860 0 0 {name=M3 L=0.15 W=4 nf=2 mult=1
+C {lab_pin.sym} 120 -770 0 1 {name=l45 lab=TAP}
+C {lab_pin.sym} 80 -740 0 0 {name=l46 lab=CALF}
+C {lab_pin.sym} 120 -710 0 1 {name=l47 lab=INP}
+C {lab_pin.sym} 120 -740 0 1 {name=l48 lab=TAP}
+T {lvt, carries the upper TAP range at ss; well on TAP, never on VDD} 210 -745 0 0 0.2 0.2 {}
+T {VREF to INP} 40 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -500 0 0 {name=M3 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 570 -890 0 1 {name=l48 lab=REFP}
-C {lab_pin.sym} 530 -860 0 0 {name=l49 lab=CALBUF}
-C {lab_pin.sym} 570 -830 0 1 {name=l50 lab=INP}
-C {lab_pin.sym} 570 -860 0 1 {name=l51 lab=VSS}
-T {same as TAP switch} 660 -865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -740 0 0 {name=M4 L=0.35 W=8 nf=2 mult=1
+C {lab_pin.sym} 120 -530 0 1 {name=l49 lab=VREF}
+C {lab_pin.sym} 80 -500 0 0 {name=l50 lab=CALD}
+C {lab_pin.sym} 120 -470 0 1 {name=l51 lab=INP}
+C {lab_pin.sym} 120 -500 0 1 {name=l52 lab=VSS}
+T {same as the TAP switch} 210 -505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -380 0 0 {name=M4 L=0.35 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 570 -770 0 1 {name=l52 lab=REFP}
-C {lab_pin.sym} 530 -740 0 0 {name=l53 lab=CALB}
-C {lab_pin.sym} 570 -710 0 1 {name=l54 lab=INP}
-C {lab_pin.sym} 570 -740 0 1 {name=l55 lab=VDD}
-T {same as TAP switch} 660 -745 0 0 0.2 0.2 {}
-T {VREF branch to INN} 940 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -860 0 0 {name=M5 L=0.15 W=4 nf=2 mult=1
+C {lab_pin.sym} 120 -410 0 1 {name=l53 lab=VREF}
+C {lab_pin.sym} 80 -380 0 0 {name=l54 lab=CALB}
+C {lab_pin.sym} 120 -350 0 1 {name=l55 lab=INP}
+C {lab_pin.sym} 120 -380 0 1 {name=l56 lab=VREF}
+T {same, well on VREF} 210 -385 0 0 0.2 0.2 {}
+T {REFN to INN} 1040 -960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -860 0 0 {name=M5 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -890 0 1 {name=l56 lab=REFN}
-C {lab_pin.sym} 980 -860 0 0 {name=l57 lab=TIE_HIGH}
-C {lab_pin.sym} 1020 -830 0 1 {name=l58 lab=INN}
-C {lab_pin.sym} 1020 -860 0 1 {name=l59 lab=VSS}
-T {same as TAP switch} 1110 -865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -740 0 0 {name=M6 L=0.35 W=8 nf=2 mult=1
+C {lab_pin.sym} 1120 -890 0 1 {name=l57 lab=REFN}
+C {lab_pin.sym} 1080 -860 0 0 {name=l58 lab=CALE}
+C {lab_pin.sym} 1120 -830 0 1 {name=l59 lab=INN}
+C {lab_pin.sym} 1120 -860 0 1 {name=l60 lab=VSS}
+T {copy of M1} 1210 -865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -740 0 0 {name=M6 L=0.35 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -770 0 1 {name=l60 lab=REFN}
-C {lab_pin.sym} 980 -740 0 0 {name=l61 lab=TIE_LOW}
-C {lab_pin.sym} 1020 -710 0 1 {name=l62 lab=INN}
-C {lab_pin.sym} 1020 -740 0 1 {name=l63 lab=VDD}
-T {same as TAP switch} 1110 -745 0 0 0.2 0.2 {}
-T {Dummy on INN} 1390 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1450 -860 0 0 {name=M7 L=0.15 W=4 nf=2 mult=1
+C {lab_pin.sym} 1120 -770 0 1 {name=l61 lab=REFN}
+C {lab_pin.sym} 1080 -740 0 0 {name=l62 lab=CALG}
+C {lab_pin.sym} 1120 -710 0 1 {name=l63 lab=INN}
+C {lab_pin.sym} 1120 -740 0 1 {name=l64 lab=REFN}
+T {copy of M2, well on REFN} 1210 -745 0 0 0.2 0.2 {}
+T {VREF to INN} 1040 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -500 0 0 {name=M7 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1470 -890 0 1 {name=l64 lab=REFN}
-C {lab_pin.sym} 1430 -860 0 0 {name=l65 lab=TIE_LOW}
-C {lab_pin.sym} 1470 -830 0 1 {name=l66 lab=INN}
-C {lab_pin.sym} 1470 -860 0 1 {name=l67 lab=VSS}
-T {off copy of INP's idle switch} 1560 -865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 -740 0 0 {name=M8 L=0.35 W=8 nf=2 mult=1
+C {lab_pin.sym} 1120 -530 0 1 {name=l65 lab=VREF}
+C {lab_pin.sym} 1080 -500 0 0 {name=l66 lab=CALD}
+C {lab_pin.sym} 1120 -470 0 1 {name=l67 lab=INN}
+C {lab_pin.sym} 1120 -500 0 1 {name=l68 lab=VSS}
+T {copy of M3} 1210 -505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M8 L=0.35 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1470 -770 0 1 {name=l68 lab=REFN}
-C {lab_pin.sym} 1430 -740 0 0 {name=l69 lab=TIE_HIGH}
-C {lab_pin.sym} 1470 -710 0 1 {name=l70 lab=INN}
-C {lab_pin.sym} 1470 -740 0 1 {name=l71 lab=VDD}
-T {off copy of INP's idle switch} 1560 -745 0 0 0.2 0.2 {}
-T {INN branch} 40 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R1
+C {lab_pin.sym} 1120 -410 0 1 {name=l69 lab=VREF}
+C {lab_pin.sym} 1080 -380 0 0 {name=l70 lab=CALB}
+C {lab_pin.sym} 1120 -350 0 1 {name=l71 lab=INN}
+C {lab_pin.sym} 1120 -380 0 1 {name=l72 lab=VREF}
+T {copy of M4} 1210 -385 0 0 0.2 0.2 {}
+T {INP and INN carry the same switches on the same gate nodes. In calibration both sit on VREF.
+In normal operation INP sits on TAP and INN on REFN, a copy of TAP's source network, so the
+kickback that builds up on TAP after CAL falls builds up on REFN alike. While VDD is low only the
+VREF PMOS conduct, so neither TAP nor REFN is tied to VREF.} 40 -250 0 0 0.25 0.25 {}
+T {REFN source network} 2000 -960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2060 -860 0 0 {name=R1
 W=2
 L=51
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 -530 0 1 {name=l72 lab=VREF}
-C {lab_pin.sym} 100 -470 0 0 {name=l73 lab=refn1}
-C {lab_pin.sym} 80 -500 0 0 {name=l74 lab=VSS}
-T {divider unit, four give its Thevenin R} 210 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -390 0 0 {name=R2
+C {lab_pin.sym} 2060 -890 0 1 {name=l73 lab=VREF}
+C {lab_pin.sym} 2060 -830 0 0 {name=l74 lab=refn1}
+C {lab_pin.sym} 2040 -860 0 0 {name=l75 lab=VSS}
+T {divider unit, four give the divider's Thevenin resistance} 2170 -865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2060 -750 0 0 {name=R2
 W=2
 L=51
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 -420 0 1 {name=l75 lab=refn1}
-C {lab_pin.sym} 100 -360 0 0 {name=l76 lab=refn2}
-C {lab_pin.sym} 80 -390 0 0 {name=l77 lab=VSS}
-T {same unit} 210 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -280 0 0 {name=R3
+C {lab_pin.sym} 2060 -780 0 1 {name=l76 lab=refn1}
+C {lab_pin.sym} 2060 -720 0 0 {name=l77 lab=refn2}
+C {lab_pin.sym} 2040 -750 0 0 {name=l78 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2060 -640 0 0 {name=R3
 W=2
 L=51
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 -310 0 1 {name=l78 lab=refn2}
-C {lab_pin.sym} 100 -250 0 0 {name=l79 lab=refn3}
-C {lab_pin.sym} 80 -280 0 0 {name=l80 lab=VSS}
-T {same unit} 210 -285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -170 0 0 {name=R4
+C {lab_pin.sym} 2060 -670 0 1 {name=l79 lab=refn2}
+C {lab_pin.sym} 2060 -610 0 0 {name=l80 lab=refn3}
+C {lab_pin.sym} 2040 -640 0 0 {name=l81 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2060 -530 0 0 {name=R4
 W=2
 L=51
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 100 -200 0 1 {name=l81 lab=refn3}
-C {lab_pin.sym} 100 -140 0 0 {name=l82 lab=REFN}
-C {lab_pin.sym} 80 -170 0 0 {name=l83 lab=VSS}
-T {same unit} 210 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -440 0 0 {name=C1 model=cap_mim_m3_1 W=29.92 L=29.92 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -470 0 1 {name=l84 lab=REFN}
-C {lab_pin.sym} 500 -410 0 1 {name=l85 lab=VSS}
-T {copy of upper divider MIM} 610 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -220 0 0 {name=C2 model=cap_mim_m3_1 W=27.9 L=27.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -250 0 1 {name=l86 lab=REFN}
-C {lab_pin.sym} 500 -190 0 1 {name=l87 lab=VSS}
-T {lower divider MIM plus poly share} 610 -225 0 0 0.2 0.2 {}
-T {INP calibration branch} 940 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -500 0 0 {name=R5
-W=2
-L=51
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1000 -530 0 1 {name=l88 lab=VREF}
-C {lab_pin.sym} 1000 -470 0 0 {name=l89 lab=refp1}
-C {lab_pin.sym} 980 -500 0 0 {name=l90 lab=VSS}
-T {divider unit, four give its Thevenin R} 1110 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -390 0 0 {name=R6
-W=2
-L=51
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1000 -420 0 1 {name=l91 lab=refp1}
-C {lab_pin.sym} 1000 -360 0 0 {name=l92 lab=refp2}
-C {lab_pin.sym} 980 -390 0 0 {name=l93 lab=VSS}
-T {same unit} 1110 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -280 0 0 {name=R7
-W=2
-L=51
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1000 -310 0 1 {name=l94 lab=refp2}
-C {lab_pin.sym} 1000 -250 0 0 {name=l95 lab=refp3}
-C {lab_pin.sym} 980 -280 0 0 {name=l96 lab=VSS}
-T {same unit} 1110 -285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -170 0 0 {name=R8
-W=2
-L=51
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1000 -200 0 1 {name=l97 lab=refp3}
-C {lab_pin.sym} 1000 -140 0 0 {name=l98 lab=REFP}
-C {lab_pin.sym} 980 -170 0 0 {name=l99 lab=VSS}
-T {same unit} 1110 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=C3 model=cap_mim_m3_1 W=29.92 L=29.92 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -470 0 1 {name=l100 lab=REFP}
-C {lab_pin.sym} 1400 -410 0 1 {name=l101 lab=VSS}
-T {copy of upper divider MIM} 1510 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -220 0 0 {name=C4 model=cap_mim_m3_1 W=27.9 L=27.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -250 0 1 {name=l102 lab=REFP}
-C {lab_pin.sym} 1400 -190 0 1 {name=l103 lab=VSS}
-T {lower divider MIM plus poly share} 1510 -225 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2060 -560 0 1 {name=l82 lab=refn3}
+C {lab_pin.sym} 2060 -500 0 0 {name=l83 lab=REFN}
+C {lab_pin.sym} 2040 -530 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -380 0 0 {name=C1 model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2060 -410 0 1 {name=l85 lab=REFN}
+C {lab_pin.sym} 2060 -350 0 1 {name=l86 lab=VSS}
+T {copy of the divider's upper MIM} 2170 -385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -240 0 0 {name=C2 model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2060 -270 0 1 {name=l87 lab=REFN}
+C {lab_pin.sym} 2060 -210 0 1 {name=l88 lab=VSS}
+T {copy of the lower MIM; resize both with the divider} 2170 -245 0 0 0.2 0.2 {}
+T {Reference reservoir} 2900 -960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -840 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2960 -870 0 1 {name=l89 lab=VREF}
+C {lab_pin.sym} 2960 -810 0 1 {name=l90 lab=VSS}
+T {holds VREF still under both inputs' kickback in calibration} 3070 -845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -640 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2960 -670 0 1 {name=l91 lab=VREF}
+C {lab_pin.sym} 2960 -610 0 1 {name=l92 lab=VSS}
+T {Wire loads} 2900 -500 0 0 0.3 0.3 {}
+C {capa.sym} 2960 -400 0 0 {name=Cw_TAP m=1 value=5f}
+C {lab_pin.sym} 2960 -430 0 1 {name=l93 lab=TAP}
+C {lab_pin.sym} 2960 -370 0 1 {name=l94 lab=VSS}
+C {capa.sym} 3160 -400 0 0 {name=Cw_REFN m=1 value=5f}
+C {lab_pin.sym} 3160 -430 0 1 {name=l95 lab=REFN}
+C {lab_pin.sym} 3160 -370 0 1 {name=l96 lab=VSS}
+C {capa.sym} 3360 -400 0 0 {name=Cw_VREF m=1 value=5f}
+C {lab_pin.sym} 3360 -430 0 1 {name=l97 lab=VREF}
+C {lab_pin.sym} 3360 -370 0 1 {name=l98 lab=VSS}
+T {wire load estimates, equal on TAP and REFN and on the routes to the core's INP and INN} 2900 -330 0 0 0.15 0.15 {}
+C {capa.sym} 3560 -400 0 0 {name=Cw_INP m=1 value=8f}
+C {lab_pin.sym} 3560 -430 0 1 {name=l99 lab=INP}
+C {lab_pin.sym} 3560 -370 0 1 {name=l100 lab=VSS}
+C {capa.sym} 3760 -400 0 0 {name=Cw_INN m=1 value=8f}
+C {lab_pin.sym} 3760 -430 0 1 {name=l101 lab=INN}
+C {lab_pin.sym} 3760 -370 0 1 {name=l102 lab=VSS}
