@@ -153,7 +153,8 @@ typical, and from runs of that slice. Their numbers follow the review.
        microseconds.
      - blocks flag, residual, trim rows at ss
      - A 0.5 kOhm, 0.25 pF reference, PMOS line switches with their n-wells
-       on that reference, and a small charge-sharing MIM on each line.
+       on that reference, a charge-sharing MIM from each line to its driver
+       and a hold MIM from each line to VSS.
      - ``benches/trim_driver.sp`` prints the gate settling after every kind
        of change and the reference's settling after a VDD ramp; the trim
        bench at every corner.
@@ -179,7 +180,7 @@ typical, and from runs of that slice. Their numbers follow the review.
    * - 12
      - The half-LSB branch (two units in series) gives 0.17 LSB.
      - blocks residual
-     - One device of unit width and L 1.6 um.
+     - One device of unit width and L 1.3 um, set on the extracted core.
      - The trim bench prints half_lsb (row half_branch).
    * - 13
      - The offset bench starts from a settled operating point, the trim and
@@ -187,8 +188,10 @@ typical, and from runs of that slice. Their numbers follow the review.
        never steps the rail.
      - wrong flag, residual, trim rows
      - The startup bench calibrates from a VDD ramp; the kickback bench
-       compares the trip point in normal operation, through the divider and
-       mux, with the core's own at codes 0 and +-31; the slice bench steps the
-       rail four times and counts flags against RAIL/2 and VREF.
+       compares the trip point in normal operation on RAIL/2 with the one at
+       the comparator input, which calibration zeroes, at codes 0 and +-31,
+       and prints how far the 100 Ohm drive of the trim bench moves it; the
+       slice bench steps the rail four times and counts flags against RAIL/2
+       and VREF.
      - Rows startup_settle, startup_trip, startup_trip_rail, kickback_trip,
        rail_flags and rail_step.
