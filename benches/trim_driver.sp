@@ -77,7 +77,7 @@ foreach case 1 2 3 4
   alter vsignh dc = $&to_sign
   alter vhalfh dc = $&to_half
 
-  save v(CLKS) v(INNS) v(INNH) v(xswitched.xtrim.gp4) v(xheld.xtrim.gp4) v(xswitched.xtrim.gn4) v(xheld.xtrim.gn4) v(xswitched.xtrim.ghp) v(xheld.xtrim.ghp) v(xswitched.xtrim.ghn) v(xheld.xtrim.ghn)
+  save v(CLKS) v(INNS) v(INNH) v(xswitched.xtrim_gp4) v(xheld.xtrim_gp4) v(xswitched.xtrim_gn4) v(xheld.xtrim_gn4) v(xswitched.xtrim_ghp) v(xheld.xtrim_ghp) v(xswitched.xtrim_ghn) v(xheld.xtrim_ghn)
   tran 2p 19n
 
   * take the change from the clock, since a code source may not move in this case
@@ -87,10 +87,10 @@ foreach case 1 2 3 4
 
   * compare every line that can move with its held copy
   let input_shift = v(INNS) - v(INNH)
-  let gp4_error = abs(v(xswitched.xtrim.gp4) - v(xheld.xtrim.gp4))
-  let gn4_error = abs(v(xswitched.xtrim.gn4) - v(xheld.xtrim.gn4))
-  let ghp_error = abs(v(xswitched.xtrim.ghp) - v(xheld.xtrim.ghp))
-  let ghn_error = abs(v(xswitched.xtrim.ghn) - v(xheld.xtrim.ghn))
+  let gp4_error = abs(v(xswitched.xtrim_gp4) - v(xheld.xtrim_gp4))
+  let gn4_error = abs(v(xswitched.xtrim_gn4) - v(xheld.xtrim_gn4))
+  let ghp_error = abs(v(xswitched.xtrim_ghp) - v(xheld.xtrim_ghp))
+  let ghn_error = abs(v(xswitched.xtrim_ghn) - v(xheld.xtrim_ghn))
   let line_error = (gp4_error + gn4_error + abs(gp4_error - gn4_error))/2
   let line_error = (line_error + ghp_error + abs(line_error - ghp_error))/2
   let line_error = (line_error + ghn_error + abs(line_error - ghn_error))/2
@@ -130,7 +130,7 @@ alter @vmag4s[pulse] = [ 0 0 6.45n 100p 100p 1 2 ]
 alter @vsigns[pulse] = [ 0 0 6.45n 100p 100p 1 2 ]
 alter @vhalfs[pulse] = [ 0 0 6.45n 100p 100p 1 2 ]
 alter @vdd[pulse] = [ 0 $supply 1n 5n 5n 1 2 ]
-save v(xswitched.xtrim.vreff) v(VREFS)
+save v(xswitched.xtrim_vreff) v(VREFS)
 tran 10p 100.2n
 let reference_settle = 0
 let pin_settle = 0
@@ -140,7 +140,7 @@ let period = 0
 while period < 40
   let start = 0.2n + period*2.5n
   let stop = start + 2.5n
-  meas tran reference_average avg v(xswitched.xtrim.vreff) from=$&start to=$&stop
+  meas tran reference_average avg v(xswitched.xtrim_vreff) from=$&start to=$&stop
   meas tran pin_average avg v(VREFS) from=$&start to=$&stop
   if abs(reference_average - 0.85) > 0.1m
     let reference_settle = (stop - 1n)*1e9

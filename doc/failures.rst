@@ -127,3 +127,33 @@ at ss at 5 mV against the 1.1 ns limit. The core's own 0.55 ns at ss stays
 missed after three recorded attempts: the original sizes (decisions wrong),
 the sizes above (0.685 ns), and a larger latch (0.704 ns, since its own wiring
 grew). The core's power rose with the larger devices.
+
+Trim lines sagging on the drawn core
+------------------------------------
+
+The first extraction of the drawn core gave a trim range of 39.8 mV at ss
+(limit 40 mV), an LSB of 1.29 mV, a largest step of 2.77 mV, three wrong-way
+steps at the carries into the upper bits, and a half branch of 0.11 LSB. The
+falling TAIL pulls every gate line down through the units' gate capacitance,
+and the wiring of the drawn lines is a fixed load that the small bits feel
+most, so the lines sat below the trim reference by an amount that depended on
+the bit.
+
+Fix: a hold MIM from each line to VSS and a larger charge-sharing MIM from
+the line to its driver's inverter, both scaled with the bit's weight, wider
+line switches, and a half branch of L 1.3 um. The trim bench on the extracted
+core at ss (``signoff sim signoff/foyer_trip.toml trim --corner ss``) then
+gives a range of 44.4 mV, a largest step of 1.71 mV, no wrong-way step and a
+half branch of 0.44 LSB. The core's area grew from about 23,500 um2 to
+38,800 um2 with the MIMs.
+
+Block bench reading schematic node names
+----------------------------------------
+
+Once the block benches simulated the extracted core, the gate-settling bench
+compared lines named as in the schematic (``xtrim.gp4``), which the flat
+extraction names ``xtrim_gp4``. The measurement then read no line at all and
+reported nonsense errors of hundreds of mV.
+
+Fix: the bench names the extracted nets. The extraction keeps the
+schematic's hierarchy in the net names, joined by underscores.
