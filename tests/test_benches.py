@@ -11,6 +11,7 @@ import offset_post
 import power_post
 import railstep_post
 import slice_post
+import startup_post
 import trim
 
 PERIOD = 2.5e-9
@@ -263,3 +264,21 @@ def test_railstep_passes_a_flag_that_follows_within_one_clock():
 
 def test_railstep_catches_a_flag_two_clocks_late():
     assert railstep_post.figures(railstep_table(late_cycles=2))["wrong_flags"] == 3
+
+
+def test_startup_average_removes_a_whole_period_of_ripple():
+    time = np.linspace(0, 2.5e-9, 501)
+    ripple = 0.85 + 0.02 * np.sin(2 * np.pi * time / 2.5e-9) + 0.0003
+    assert startup_post.period_average(time, ripple, 0, 2.5e-9) == pytest.approx(0.8503, abs=1e-6)
+
+
+def test_startup_average_weighs_uneven_steps_by_time():
+    time = np.array([0.0, 0.5e-9, 2.5e-9])
+    values = np.array([1.0, 1.0, 3.0])
+    assert startup_post.period_average(time, values, 0, 2.5e-9) == pytest.approx((0.5 * 1 + 2 * 2) / 2.5)
+
+
+def test_startup_average_fails_without_steps():
+    time = np.array([0.0, 5e-9])
+    with pytest.raises(measure.MeasureError):
+        startup_post.period_average(time, np.array([1.0, 1.0]), 1e-9, 2e-9)

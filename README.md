@@ -23,35 +23,21 @@ CLK, RST_N ─────────────────[cal_search]──
 | FLAG | out | high when RAIL/2 < VREF at the last rising edge; drives 20 fF |
 | DONE | out | high once the trim code is held; FLAG is valid from the second rising edge after DONE |
 
-## Results
-
-All figures are from the schematic (no layout is drawn yet), from the CI run of commit 229a979 on 2026-12-25 (`signoff run signoff/foyer_trip.toml`, which ended SIGNOFF OPEN). Corners: tt is 1.80 V and 27 C, ss is 1.62 V and 0 C with high R and C, ff is 1.98 V and 100 C with low R and C. Mismatch rows use 20 fixed seeds at each corner.
-
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Wrong flags, reset through 100 cycles, overdrive beyond 4 mV (slice) | 0 | 0 of 60 | 2 of 59 | 6 of 61 | met at tt, open at ss and ff |
-| Clock to FLAG delay, 5 mV, 20 fF (delay) | at most 1.1 ns | 0.704 ns | 0.829 ns | 0.607 ns | met |
-| Clock to FLAG delay, 1 mV (delay, stretch) | at most 1.2 ns | 0.765 ns | 1.735 ns | 0.639 ns | missed at ss |
-| Core share of the 5 mV delay, clock to OUTP/OUTN (delay) | plan: 0.55 ns at ss | 0.431 ns | 0.403 ns | 0.403 ns | within plan |
-| Residual offset after calibration, worst of 20 (offset) | at most 2.5 mV | 4.11 mV | 4.22 mV, 7 samples unread | 2.56 mV | open |
-| Pre-trim offset sigma (offset, reported) | none | 5.14 mV | | | reported |
-| Trim range, smaller end (trim) | at least 40 mV | 47.9 mV | 47.1 mV | 58.0 mV | met |
-| Largest code step (trim) | at most 2.5 mV | 2.16 mV | 4.62 mV | 2.41 mV | open at ss |
-| Wrong-way code steps (trim) | 0 | 0 | 1 | 0 | open at ss |
-| Clocks from reset release to DONE (slice) | at most 64 | 26 | 26 | 26 | met |
-| Power after DONE, divider and logic included (power) | at most 0.4 mW | 0.316 mW | | | met |
-| Pre-trim read-out, TAP held 10 mV above VREF (stub, own row) | within 0.1 mV | 0.55 mV | | | open |
-| Residual on RAIL/2 against the DC reference (offset, own row) | at most 2.5 mV | 6.48 mV | 3.12 mV, 7 samples unread | 8.10 mV | open |
-
-The model, the logic bench, the stock flow of cal_search and the core layout are not built yet, so their rows stand in `signoff/pending` with every row that is still missed and its reason. The trim bench runs one transient per corner with no restart (699 decisions at tt in 386 s of CPU in that run). That CI run took 1623 s (27 minutes) on 8 cores, 166 minutes of CPU.
-
-The plot below is the slice bench at tt, drawn by `benches/plot_slice.py` from a `signoff run` of the same netlists and benches as commit 229a979.
-
-![Slice bench at tt](doc/slice_tt.png)
-
 ## Using the slice
 
-Hold RST_N low while VDD, RAIL and VREF come up, and for at least 145 ns after VDD is valid. TAP and both reference branches sit behind about 34 kOhm and 3.6 pF, and the power-up disturbs them by tens of mV, so they must settle before the offset is trimmed. The trim gates' own reference filter settles more slowly still (about 0.4 us), and a longer reset gives a more accurate trim. Calibration starts when RST_N is released, and DONE rises 26 clocks later. FLAG is valid from the second rising edge after DONE.
+Hold RST_N low while VDD, RAIL and VREF come up. Calibration starts when RST_N is released, and DONE rises 26 clocks later. FLAG is valid from the second rising edge after DONE.
+
+TAP and INN's reference REFN sit behind about 34 kOhm and 3.5 pF (about 120 ns), and the power-up moves them, so they must settle before the offset is trimmed. The benches release RST_N 150 ns after VDD. That is not yet enough: the startup bench still finds the comparator inputs 14 mV (tt) to 28 mV (ff) away from their settled level at 150 ns, so the minimum reset time for a trim within 0.1 mV is not yet stated (see `signoff/pending`).
+
+## Results
+
+RESULTS_TABLE
+
+## Layout
+
+The core (comparator and trim array) is drawn by `layout/core.tcl`, a Magic script, and is DRC and LVS clean. The input pair is four rows of 26 unit fingers in the order INN, INP, INP, INN, so that both halves share the array's centroid, with a dummy at both ends of each row and a dummy row above and below. The trim units of each side fill a row of their own, each bit split about the row's centre, with a dummy at both ends. The NMOS group and each PMOS well are ringed by taps. The gate-line MIMs stand in a column beside the rows. The core is 38,838 um2 (a bounding box of 126 x 307 um), and every slice bench simulates its extraction with capacitance only.
+
+![Core layout](doc/core_layout.png)
 
 ## Building and testing
 
