@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout slice blocks crossings test pytest signoff clean
+.PHONY: all netlists logic layout slice blocks trim-slice crossings test pytest signoff clean
 
 all: netlists logic slice
 
@@ -67,6 +67,10 @@ blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench -j 2 || exit 1; \
 	done
+
+# trim transfer through the slice's input networks at every corner, outside CI
+trim-slice: netlists layout
+	signoff sim benches/trim_slice.toml trim_slice -j 3
 
 # each block's shortest bench at the crossing corners, outside CI
 CROSSING_BENCHES := divider input_mux input_network input_network_power output_latch lsb trim_driver delay

@@ -157,3 +157,36 @@ reported nonsense errors of hundreds of mV.
 
 Fix: the bench names the extracted nets. The extraction keeps the
 schematic's hierarchy in the net names, joined by underscores.
+
+Power above 0.4 mW once the core was drawn
+------------------------------------------
+
+The power bench at tt gives 0.499 mW after DONE against the 0.4 mW limit
+(``signoff sim signoff/foyer_trip.toml power --corner tt``). Runs on copies
+of the extracted core at tt put 382 uW in the core and 65 uW in its clock
+buffer. Taking the wiring off one net at a time saves 120 uW on DIP and DIN,
+39 uW on TAIL, 31 uW on the clock and 26 uW on the latch nodes. By branch,
+the reset PMOS take 199 uW to recharge DIP, DIN and TAIL, the latch tail
+72 uW (about 40 uW of it crowbar current while DIP and DIN are still high)
+and the clock inverter 38 uW. Most of the DIP and DIN wiring is the row
+tracks themselves, and a wider track pitch or another column order saved
+only 1 to 3 fF.
+
+Three recorded attempts, all on the extracted core:
+
+1. Pair units at L 0.5 um with the trim units at L 1 um: 0.426 mW, but the
+   trim range at ss fell to 9.9 mV with two wrong-way steps, since the faster
+   first stage decides while the longer trim units carry little current.
+2. L 1 um kept and the second-stage devices MDP and MDN cut to 0.75 um:
+   0.487 mW, with the half branch at 0.34 LSB and the range at 40.5 mV at
+   ss, since the second stage's timing sets when the decision is taken.
+3. Pair and trim units both at L 0.5 um (half branch L 0.8 um, latch NMOS
+   1.5 um): 0.422 mW, the trim rows met at ss, delay_core 0.606 ns at ss.
+   The unit is then 0.21 um2 against the plan's 0.4 um2 for a unit mismatch
+   within 0.15 LSB, and the trim rows at tt and ff, the offset bench and the
+   slice benches were not run on it, so it was not taken.
+
+Power stays open at 0.499 mW. Halving the latch saves 28 uW and costs
+0.24 ns at ss, and a smaller clock buffer saves 7 uW for 0.055 ns, so the
+delay rows leave little room. The larger lever is a shorter DIP and DIN
+(fewer or smaller units, with the trim range re-checked at ss).

@@ -13,6 +13,7 @@ import railstep_post
 import slice_post
 import startup_post
 import trim
+import trim_slice
 
 PERIOD = 2.5e-9
 VDD = 1.8
@@ -282,3 +283,156 @@ def test_startup_average_fails_without_steps():
     time = np.array([0.0, 5e-9])
     with pytest.raises(measure.MeasureError):
         startup_post.period_average(time, np.array([1.0, 1.0]), 1e-9, 2e-9)
+
+
+class RailFakeSpice:
+    """Answers trim decisions on the rail from a known transfer: trip = offset - position * lsb.
+
+    A position is the code, half a code less in magnitude with HALF. Each clock edge decides on the
+    sources set before it, FLAG follows the decision, and lag adds a shift that decays with the
+    cycles since the last code change.
+    """
+
+    def __init__(self, offset, lsb, bad_code=None, slow_within=0.0, lag=0.0, lag_cycles=20.0):
+        self.offset, self.lsb, self.bad_code, self.slow_within = offset, lsb, bad_code, slow_within
+        self.lag, self.lag_cycles = lag, lag_cycles
+        self.sources = {"vrail": 1.7}
+        self.moments = []
+        self.edges = 0
+        self.changed = 0
+        self.values = {}
+
+    def command(self, text):
+        match = re.fullmatch(r"alter (\w+) dc = (\S+)", text)
+        assert match, text
+        if match[1] != "vrail" and self.sources.get(match[1]) != float(match[2]):
+            self.changed = self.edges
+        self.sources[match[1]] = float(match[2])
+
+    def position(self):
+        magnitude = sum(1 << bit for bit in range(5) if self.sources.get(f"vmag{bit}", 0) > 0.9)
+        if self.sources.get("vhalf", 0) > 0.9:
+            magnitude -= 0.5
+        return -magnitude if self.sources.get("vsign", 0) > 0.9 else magnitude
+
+    def decide(self):
+        position = self.position()
+        trip = self.offset - position * self.lsb + self.lag * np.exp(-(self.edges - self.changed) / self.lag_cycles)
+        if position == self.bad_code:
+            trip += 3 * self.lsb
+        overdrive = self.sources["vrail"] / 2 - 0.85 - trip
+        positive = overdrive > 0
+        high = 0.4 if abs(overdrive) < self.slow_within else VDD
+        self.values = {"v(xana.outp)": high if positive else 0.1, "v(xana.outn)": 0.1 if positive else high,
+                       "v(flag)": 0.0 if positive else VDD}
+
+    def run_until(self, moment, step, horizon):
+        assert not self.moments or moment > self.moments[-1]
+        self.moments.append(moment)
+        while trim_slice.CLOCK_DELAY_S + self.edges * PERIOD + 1.0e-9 <= moment:
+            self.decide()
+            self.edges += 1
+
+    def last(self, name):
+        return self.values[name]
+
+
+def slice_sweep(spice, settling=4, warm_up=4):
+    bench = trim_slice.TrimBench(spice, VDD, settling=settling, warm_up=warm_up)
+    trips = bench.sweep()
+    return bench, trips, np.array([trips[code] for code in range(-31, 32)])
+
+
+def test_trim_slice_sweep_finds_a_known_transfer():
+    _, trips, codes = slice_sweep(RailFakeSpice(2e-3, 2.2e-3))
+    expected = 2e-3 - np.arange(-31, 32) * 2.2e-3
+    assert np.max(np.abs(codes - expected)) <= 0.03e-3
+    trim_range, step, wrong = measure.trim_figures(codes)
+    assert trim_range == pytest.approx(68.2e-3, abs=0.1e-3)
+    assert wrong == 0
+    _, printed = trim_slice.figures(trips)
+    assert float(printed["half_lsb"]) == pytest.approx(0.5, abs=0.03)
+    assert float(printed["lsb_mv"]) == pytest.approx(2.2, abs=0.01)
+
+
+def test_trim_slice_sweep_finds_a_wrong_way_code():
+    _, _, codes = slice_sweep(RailFakeSpice(0.0, 1.6e-3, bad_code=16))
+    assert measure.trim_figures(codes)[2] == 1
+
+
+def test_trim_slice_sweep_reads_a_latch_still_resolving_by_its_larger_output():
+    bench, _, codes = slice_sweep(RailFakeSpice(1e-3, 1.6e-3, slow_within=0.2e-3))
+    expected = 1e-3 - np.arange(-31, 32) * 1.6e-3
+    assert np.max(np.abs(codes - expected)) <= 0.03e-3
+    assert bench.undecided > 0
+
+
+def test_trim_slice_sweep_waits_for_the_networks_after_each_code():
+    _, _, early = slice_sweep(RailFakeSpice(0.0, 2.2e-3, lag=0.4e-3))
+    assert np.max(np.abs(early + np.arange(-31, 32) * 2.2e-3)) > 0.1e-3
+    _, _, settled = slice_sweep(RailFakeSpice(0.0, 2.2e-3, lag=0.4e-3), settling=60)
+    assert np.max(np.abs(settled + np.arange(-31, 32) * 2.2e-3)) <= 0.04e-3
+
+
+def test_trim_slice_sweep_refuses_a_flag_that_disagrees():
+    class WrongFlag(RailFakeSpice):
+        def decide(self):
+            super().decide()
+            self.values["v(flag)"] = VDD - self.values["v(flag)"]
+
+    with pytest.raises(measure.MeasureError):
+        slice_sweep(WrongFlag(0.0, 2.2e-3))
+
+
+def test_trim_slice_half_branch_takes_the_farther_sign():
+    trips = {code: -code * 2e-3 for code in range(-31, 32)}
+    trips[trim_slice.POSITIVE_HALF] = -0.6e-3
+    trips[trim_slice.NEGATIVE_HALF] = 1.1e-3
+    _, printed = trim_slice.figures(trips)
+    assert printed["half_lsb"] == "0.300"
+    assert printed["half_lsb_sign0"] == "0.550"
+    assert printed["half_lsb_sign1"] == "0.300"
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.8 V"}])
+def test_trim_slice_refuses_an_incomplete_environment(monkeypatch, tmp_path, environment):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert trim_slice.main() == 1
+
+
+def test_trim_slice_refuses_a_missing_netlist(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert trim_slice.main() == 1
+
+
+def railstep_table(late_cycles=0):
+    """A railstep run whose FLAG follows RAIL/2 against VREF, late_cycles clocks late after each step."""
+    time = np.arange(0, 204e-9, 5e-12)
+    clock = clock_wave(time, start=1e-9)
+    rail = np.full_like(time, 1.98)
+    for end, level in railstep_post.STEPS:
+        rail[time > end] = level
+    edges = 1e-9 + PERIOD * np.arange(82)
+    flag = np.zeros_like(time)
+    for edge in edges:
+        seen = np.interp(edge - late_cycles * PERIOD, time, rail)
+        flag[time >= edge + 1.0e-9] = VDD if seen / 2 < 0.85 else 0.0
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(rail)": rail,
+        "v(flag)": flag,
+        "v(xana.clkc)": clock,
+        "v(xana.inp)": rail / 2,
+        "v(xana.inn)": np.full_like(time, 0.85),
+        "v(xana.tap)": rail / 2,
+    }
