@@ -47,7 +47,7 @@ set wr_vecnames
 save v(VDD) v(RAIL) v(VREF) v(FLAG) v(DONE) v(ph0) v(ph1) v(xana.CLKC) v(xana.INP) v(xana.INN) v(xana.TAP) v(xana.xmux.REFN)
 
 * run power-up, calibration and the search
-tran 20p 300n
+tran 10p 300n
 wrdata startup.txt v(VDD) v(RAIL) v(VREF) v(FLAG) v(DONE) v(ph0) v(ph1) v(xana.CLKC) v(xana.INP) v(xana.INN) v(xana.TAP) v(xana.xmux.REFN)
 .endc
 .end

@@ -190,3 +190,63 @@ Power stays open at 0.499 mW. Halving the latch saves 28 uW and costs
 0.24 ns at ss, and a smaller clock buffer saves 7 uW for 0.055 ns, so the
 delay rows leave little room. The larger lever is a shorter DIP and DIN
 (fewer or smaller units, with the trim range re-checked at ss).
+
+Charge moved onto TAP when CAL falls
+------------------------------------
+
+While CAL is high, INP's node (about 0.18 pF of pair gates, switch junctions
+and wiring) is held at VREF. When CAL falls it joins TAP, which sits at
+RAIL/2, so TAP gives up C_INP x (TAP - VREF) from its 3.5 pF and recovers
+only through the divider's 120 ns. The switches' own gate charge lands on
+TAP and REFN at the same moment. With the rail at 1.98 V during calibration,
+the offset bench's searches after DONE read decisions that are not
+monotonic (47 of its 60 runs gave no figure), and its rail-referred
+residual is 25 mV at tt and 38 mV at ff in the runs that gave one. The
+startup bench reads the trip point on the rail 3.9 mV off at tt with the
+rail at 1.98 V, and within 1.2 mV at 1.62 and 1.80 V.
+
+One attempt, not taken: a second, 4 kOhm string from RAIL held a seed node
+at RAIL/2 while CAL was high and for an RC window after it fell, INP was
+charged from the seed (and INN from a matching node on VREF) before the TAP
+and REFN switches closed, and the string's foot opened after the window. On
+the startup bench at tt the rail-referred trip at 1.98 V became 4.8 mV and
+the one at the comparator input 8.6 mV, and INP - INN two clocks after CAL
+fell moved from -0.69 mV to -1.59 mV (``input_network_power``, row
+release_shift within 0.1 mV). The RC window does not stay aligned with the
+clock, so INP and INN were handed over carrying kickback from different
+sources. A window taken from the search logic, tied to the clock, is the
+next step, together with a faster settling of REFN after power-up, which
+is still 1.2 mV off at reset release at tt.
+
+Trim transfer on the rail
+-------------------------
+
+The trim bench drives the core's inputs through 100 Ohm. Driven through the
+slice's own divider, mux and REFN network and read on the rail
+(``make trim-slice``, ``benches/trim_slice.py``), the transfer differs: the
+LSB is 1.99 mV at tt against 1.73 mV, the steps grow from about 1.4 mV at
+code -31 to 3.04 mV at tt and 4.83 mV at ss at code +31, the range is
+47.5 mV at tt and 65.0 mV at ss, and no step goes the wrong way. INP then
+moves with RAIL/2 by about 60 mV at the ends while INN stays at VREF, which
+is the likely cause, not yet shown by a run. The source networks settle
+about 90 cycles after each code, so that bench spends about 40 minutes of
+CPU a corner and stays outside CI, while the CI's trim rows still come from
+the 100 Ohm drive (``signoff/pending``).
+
+Slow trim gate lines on the drawn core
+--------------------------------------
+
+The gate-settling bench (``benches/trim_driver.sp``, ``make blocks``) gives
+no figure on the extracted core at ss: after a change from code 0 to 16 the
+MSB line is still 10 mV from its level at the first counted decision, and
+after HALF is raised the half line starts to rise only about 2.5 ns later
+and settles about 7 ns after the change. The same deck with the schematic
+core (run by hand at ss, HALF at code 16) has the half line at 0.88 V 1 ns
+after HALF and settled within 3 ns. In the drawn core HALF itself reaches
+only 1.05 V when the schematic's is at 1.62 V, and the decode outputs run to
+the kick and hold MIMs in a column at the far side of the array. The
+extraction has no resistance, so the delay is the minimum-size decode gates
+charging that wiring. The fix is to place each line's MIMs beside its driver
+and to size the decode for the drawn load. The search discards only the
+first decision after a code change, so at ss the first counted decision on
+a low bit is taken on a line that is still moving.

@@ -172,7 +172,7 @@ C {lab_pin.sym} 450 0 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 430 -30 0 0 {name=l51 lab=VSS}
 T {same unit} 560 -35 0 0 0.2 0.2 {}
 T {Bridges} 840 -920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=29.9 L=29.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -810 0 1 {name=l52 lab=TAP}
 C {lab_pin.sym} 900 -750 0 1 {name=l53 lab=RAIL}
 T {lower bridge plus INP load and string poly} 1010 -785 0 0 0.2 0.2 {}
