@@ -17,7 +17,8 @@ ss_rc_low      ss       1.62 V   0 C     low
 =============  =======  =======  ======  ======
 
 The figures below come from ``signoff sim benches/crossings.toml BENCH``
-runs of commit 747d135, which simulates the extracted core. Block rows and
+runs of commit 747d135, which simulates the extracted core and had the
+upper MIM of the divider at 29.6 um, unless a section names another run. Block rows and
 their limits are those of ``benches/blocks.toml``, and the delay row is the
 specification's.
 
@@ -41,27 +42,45 @@ Input network on a rail step
 
 The input network bench steps the rail in 1 ns with the clocked core as
 TAP's load, and reads dTAP/dRAIL against one half and INP against RAIL/2
-2.5 ns after the step (rows within 1 % and 1 mV).
+2.5 ns after the step (rows within 1 % and 1 mV). These figures are from
+commit c3c76e2, with the upper MIM at 29.9 um
+(``signoff sim benches/crossings.toml input_network``).
 
-==========  ==================  =================  ==================  =================
-Crossing    Ratio, 1.98-1.69 V  Ratio, 1.80-1.68 V  INP, 1.98-1.69 V    INP, 1.80-1.68 V
-==========  ==================  =================  ==================  =================
-ss_hot      -2.01 %             -2.12 %            3.20 mV             1.41 mV
-ff_low_vdd  -1.42 %             -1.46 %            2.09 mV             0.90 mV
-ff_rc_high  -0.33 %             -0.37 %            0.48 mV             0.22 mV
-ss_rc_low   -2.60 %             -2.22 %            4.33 mV             1.42 mV
-==========  ==================  =================  ==================  =================
+==========  ====================  ====================  ====================  ====================
+Crossing    Ratio, 1.98-1.69 V    Ratio, 1.80-1.68 V    INP, 1.98-1.69 V      INP, 1.80-1.68 V
+==========  ====================  ====================  ====================  ====================
+ss_hot      -1.01 %               -1.13 %               1.44 mV               0.68 mV
+ff_low_vdd  -0.43 %               -0.47 %               0.64 mV               0.30 mV
+ff_rc_high  +0.66 %               +0.63 %               -0.96 mV              -0.38 mV
+ss_rc_low   -1.60 %               -1.23 %               2.58 mV               0.70 mV
+==========  ====================  ====================  ====================  ====================
 
-The ratio misses 1 % at ss_hot, ff_low_vdd and ss_rc_low, and INP misses
-1 mV after the larger step there. TAP's upper MIM was tuned at the corners
-of the specification, where the MIMs and the pair's gate capacitance move
-together. With low MIM capacitance, or at 1.62 V and 100 C where the pair's
-gate capacitance rises, the load on TAP is a larger share of TAP's
-capacitance than the upper MIM allows for. The corners of the
-specification still meet the rows (``make blocks``), and the crossings are
-listed in ``signoff/pending``.
+The ratio misses 1 % at ss_hot and ss_rc_low, and INP misses 1 mV after
+the larger step there. At the corners of the specification the same MIM
+keeps the ratio within 0.39 % and INP within 0.51 mV. The pair's gate
+capacitance is a share of TAP's load that does not track the MIMs, so the
+ratio moves by about 2 % between low and high MIM capacitance. With the
+upper MIM at 29.6 um, before it was sized for the drawn core, the ratio was
+-2.0 %, -1.4 %, -0.3 % and -2.6 % at these crossings.
 
-INPUT_NETWORK_POWER
+Input network after power-up
+----------------------------
+
+The power-up bench of the input network (commit 747d135, upper MIM at
+29.6 um) gives the time until TAP, REFN, VREF, INP and INN stay within
+0.1 mV after a 5 ns VDD ramp, and INP - INN two clocks after CAL falls.
+
+==========  ===========  ==================
+Crossing    Settling     Shift at release
+==========  ===========  ==================
+ss_hot      202.55 ns    -0.62 mV
+ff_low_vdd  202.55 ns    -0.25 mV
+ff_rc_high  202.55 ns    -0.47 mV
+ss_rc_low   202.55 ns    -0.42 mV
+==========  ===========  ==================
+
+Both miss their budgets (150 ns and 0.1 mV), as they do at tt. The settling
+figure is the same everywhere and was not run down further.
 
 Output latch
 ------------

@@ -89,7 +89,8 @@ clocks at tt.
 
 Fix: the input capacitors are gone (the mux's switches are wide enough that
 the inputs settle within a reset phase without them), and the upper MIM was
-tuned on the real clocked core to 29.6 um a side. The block bench
+tuned on the real clocked core to 29.6 um a side, then to 29.9 um for the
+drawn core (below). The block bench
 ``benches/input_network.sp`` gives dTAP/dRAIL within 0.5% of one half at
 every corner, and INP within 0.54 mV of RAIL/2 2.5 ns after both steps. The
 rail-step row of the slice (``benches/railstep.sp``) checks FLAG one clock
@@ -225,8 +226,9 @@ The trim bench drives the core's inputs through 100 Ohm. Driven through the
 slice's own divider, mux and REFN network and read on the rail
 (``make trim-slice``, ``benches/trim_slice.py``), the transfer differs: the
 LSB is 1.99 mV at tt against 1.73 mV, the steps grow from about 1.4 mV at
-code -31 to 3.04 mV at tt and 4.83 mV at ss at code +31, the range is
-47.5 mV at tt and 65.0 mV at ss, and no step goes the wrong way. INP then
+code -31 to 3.04 mV at tt, 4.83 mV at ss and 3.49 mV at ff at code +31, the
+range is 47.5, 65.0 and 54.0 mV, and no step goes the wrong way (runs of
+commit 747d135, with the divider's upper MIM still at 29.6 um). INP then
 moves with RAIL/2 by about 60 mV at the ends while INN stays at VREF, which
 is the likely cause, not yet shown by a run. The source networks settle
 about 90 cycles after each code, so that bench spends about 40 minutes of
@@ -250,3 +252,43 @@ charging that wiring. The fix is to place each line's MIMs beside its driver
 and to size the decode for the drawn load. The search discards only the
 first decision after a code change, so at ss the first counted decision on
 a low bit is taken on a line that is still moving.
+
+Upper MIM sized for the schematic's input
+-----------------------------------------
+
+The upper MIM of the divider (and its copy on REFN) was tuned to 29.6 um
+with the schematic core as TAP's load. Once the block benches simulated the
+extracted core, whose INP carries the drawn wiring, the input network bench
+gave dTAP/dRAIL 0.87 % (tt), 1.38 % (ss) and 1.39 % (ff) below one half,
+and INP 1.3 to 2.2 mV from RAIL/2 2.5 ns after the 1.98 to 1.69 V step,
+against 1 % and 1 mV.
+
+Fix: both MIMs at 29.9 um. ``signoff sim benches/blocks.toml input_network``
+then gives the ratio within 0.39 % and INP within 0.51 mV at tt, ss and ff.
+
+Leakage of the off TAP switch when hot
+--------------------------------------
+
+At ff (100 C) the startup bench finds TAP 17 mV above RAIL/2 with the rail
+at 1.62 V and 28 mV below it at 1.98 V at reset release, while at tt it is
+within 0.4 mV. The sign follows TAP against VREF, which points at the
+low-threshold switch from TAP to INP: while CAL is high it is off with VREF
+on its other side, and its leakage at 100 C, fed through TAP's 34 kOhm,
+would pull TAP towards VREF. No run has isolated the switch yet. When CAL
+falls the error decays over TAP's 120 ns, so the trip point on the rail
+after DONE is 13 to 25 mV off at ff. The fix is still to be made: a
+standard-threshold or longer device on the TAP side, or a T switch whose
+middle node is held at TAP's level, with the mux's time constant re-checked
+at ss.
+
+Co-simulation stopped at a 20 ps step
+-------------------------------------
+
+The offset and startup benches were moved from a 10 ps to a 20 ps time step
+to save CPU time, after the offset bench's trip points at tt agreed within
+0.07 mV between 5 ps and 20 ps. At ss every run of both benches then
+stopped on ngspice's co-simulation error "time reversal in Icarus Shim VPI",
+which signoff reads as a failed run. The startup bench is back at 10 ps,
+where its ss runs read. The offset bench stays at 20 ps, so its 20 ss
+samples give no figure, because 10 ps would double its CPU time and take CI
+past its 200 minutes.

@@ -27,11 +27,39 @@ CLK, RST_N ─────────────────[cal_search]──
 
 Hold RST_N low while VDD, RAIL and VREF come up. Calibration starts when RST_N is released, and DONE rises 26 clocks later. FLAG is valid from the second rising edge after DONE.
 
-TAP and INN's reference REFN sit behind about 34 kOhm and 3.5 pF (about 120 ns), and the power-up moves them, so they must settle before the offset is trimmed. The benches release RST_N 150 ns after VDD. That is not yet enough: the startup bench still finds the comparator inputs 14 mV (tt) to 28 mV (ff) away from their settled level at 150 ns, so the minimum reset time for a trim within 0.1 mV is not yet stated (see `signoff/pending`).
+TAP and INN's reference REFN sit behind about 34 kOhm and 3.5 pF (about 120 ns), and the power-up moves them, so they must settle before the offset is trimmed. The benches release RST_N 150 ns after VDD. That is not yet enough: at 150 ns the startup bench still finds REFN 1.2 mV (tt) from VREF and, at ff, TAP up to 28 mV from RAIL/2, so the minimum reset time for a trim within 0.1 mV is not yet stated (see `signoff/pending`). When CAL falls at DONE, charge moves onto TAP and REFN and decays over about 120 ns, so the trip point on the rail is not yet accurate right after DONE when the rail sat far from the threshold during calibration.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the local run of commit c3c76e2 on 2026-12-25 (`signoff run signoff/foyer_trip.toml` and `signoff run signoff/core.toml`, both ending SIGNOFF OPEN). Every slice bench simulates the extracted core (capacitance only) with the divider, mux, output latch and logic from their schematics and netlists. The core's own delay row simulates the extracted core alone. Corners: tt is 1.80 V and 27 C, ss is 1.62 V and 0 C with high R and C, ff is 1.98 V and 100 C with low R and C. Mismatch rows use 20 fixed seeds at each corner.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Wrong flags, reset through 100 cycles, overdrive beyond 4 mV (slice) | 0 | 0 of 100 | 0 of 100 | 0 of 99 | met |
+| Wrong flags against RAIL/2 and VREF through four rail steps (slice, own row) | 0 | 0 of 96 | 0 of 96 | 0 of 96 | met |
+| Wrong flags from one clock after 1 ns rail steps (railstep, own row) | 0 | 0 of 72 | 0 of 72 | 0 of 72 | met |
+| Clock to FLAG delay, 5 mV, 20 fF (delay) | at most 1.1 ns | 0.693 ns | 1.047 ns | 0.545 ns | met |
+| Clock to FLAG delay, 1 mV (delay, stretch) | at most 1.2 ns | 0.832 ns | 2.004 ns | 0.625 ns | missed at ss |
+| Clock to OUTP/OUTN, 5 mV, core alone (core_delay, signoff/core.toml) | plan: 0.55 ns | 0.451 ns | 0.685 ns | 0.368 ns | open at ss |
+| Residual offset after calibration, worst of those that read (offset) | at most 2.5 mV | 7.38 mV (4 of 20 read) | no run reads | 5.22 mV (11 of 20 read) | open |
+| Residual on RAIL/2 against the reference (offset, own row) | at most 2.5 mV | 25.6 mV | no run reads | 38.3 mV | open |
+| Trim range, smaller end (trim, 100 Ohm drive) | at least 40 mV | 53.4 mV | 44.4 mV | 66.5 mV | met |
+| Largest code step (trim, 100 Ohm drive) | at most 2.5 mV | 2.01 mV | 1.71 mV | 2.46 mV | met |
+| Wrong-way code steps (trim, 100 Ohm drive) | 0 | 0 | 0 | 0 | met |
+| Half branch, farther sign from 0.5 LSB (trim, own row) | 0.35 to 0.65 LSB | 0.42 | 0.44 | 0.46 | met |
+| Largest code step through the slice's networks (trim_slice, outside CI) | at most 2.5 mV | 3.04 mV | 4.83 mV | 3.49 mV | missed |
+| Clocks from reset release to DONE (slice) | at most 64 | 26 | 26 | 26 | met |
+| Power after DONE, divider and logic included (power) | at most 0.4 mW | 0.499 mW | | | open |
+| Pre-trim read-out, TAP held 10 mV above VREF (stub, own row) | within 0.1 mV | 0.088 mV | | | met |
+| Trip after power-up and DONE, worst rail level, comparator input (startup, own row) | at most 2.5 mV | 4.05 mV | 2.76 mV | 1.71 mV | open |
+| The same on RAIL/2 (startup, own row) | at most 2.5 mV | 4.79 mV | 6.81 mV | 27.0 mV | open |
+| Nodes off their level at reset release, 150 ns (startup, own row) | at most 0.1 mV | 1.21 mV | 0.95 mV | 28.4 mV | open |
+| Normal-mode trip on RAIL/2 against the input's, codes +-31 (kickback, own row) | at most 0.3 mV | 3.82 mV | 2.28 mV | 5.29 mV | open |
+| Core area (signoff/core.toml) | none | 38,838 um2 | | | reported |
+
+The trim_slice figures are from `make trim-slice` runs of commit 747d135, in which the divider's upper MIM was still 29.6 um, and it is not part of CI. The offset bench runs at a 20 ps step, at which every ss run stops on a co-simulation error (see `doc/failures.rst`). What is open, and why, is in `signoff/pending`; the model, the logic bench and the stock flow of cal_search are not built yet.
+
+The local run took 2028 s of wall time and 177 minutes of CPU for `foyer_trip.toml` and 62 s and 3 minutes for `core.toml`, on 8 cores shared with other runs. By their own count the trim bench takes about 7 minutes of CPU a corner and the kickback bench about 5.
 
 ## Layout
 
@@ -41,26 +69,31 @@ The core (comparator and trim array) is drawn by `layout/core.tcl`, a Magic scri
 
 ## Building and testing
 
-You need the tool `signoff`, which is the project's sign-off: it simulates the benches at the corners and judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The kit, ngspice, xschem, Icarus Verilog and Yosys must be installed, with `PDK_ROOT` pointing at the kit.
+You need the tool `signoff`, which is the project's sign-off: it simulates the benches at the corners and judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The kit, ngspice, xschem, Magic, Icarus Verilog and Yosys must be installed, with `PDK_ROOT` pointing at the kit.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists from the schematics and the logic from its SystemVerilog, runs the slice bench at tt and writes `build/slice_tt.png` |
-| `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
+| `make` | builds the netlists from the schematics and the logic from its SystemVerilog, draws the core, runs the slice bench at tt and writes `build/slice_tt.png` |
+| `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` (`foyer_trip.toml`, the slice, and `core.toml`, the drawn core alone) |
+| `make layout` | draws the core with Magic into `build/layout/core.gds`; `make doc/core_layout.png` redraws its picture |
+| `make blocks` | runs the block benches at tt, ss and ff through `benches/blocks.toml` |
+| `make trim-slice` | runs the trim bench through the slice's own input networks at tt, ss and ff (about 40 minutes of CPU a corner) |
+| `make crossings` | runs each block's shortest bench at the crossings of `doc/crossings.rst` |
 
-`make` and `make test` expect the Python packages of `requirements.txt` in `.venv`, which `.ci/run` creates. CI runs `.ci/run`, which installs what the build uses, calls `make test` and prints `signoff/pending`.
+`make` and `make test` expect the Python packages of `requirements.txt` in `.venv`, which `.ci/run` creates. CI runs `.ci/run`, which installs what the build uses, calls `make test`, prints `signoff/pending` and ends with the CPU time that it used. The last three targets are not part of CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: divider, input_mux, comparator, trim_array, output_latch, and core (comparator and trim array) |
+| layout/ | `core.tcl`, the Magic script that draws the core, and the script of its picture |
 | spice/ | `foyer_trip.spice`, the top level |
 | rtl/ | `cal_search.sv`, the start-up search |
-| benches/ | ngspice decks, their measurement scripts and the co-simulation wrappers |
+| benches/ | ngspice decks, their measurement scripts, the co-simulation wrappers and the configurations of the benches outside CI |
 | flow/ | synthesis of cal_search to kit cells |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests of the measurements, and the planted faults in `tests/faults/` |
+| doc/ | design review table, design failure notes, crossings and plots |
 
-The comparator, trim array and core sheets and their symbols are typed out by `xschem/core_schematics.py`; edit that script, not the sheets. `make blocks` runs the block benches (divider, input mux, output latch, LSB and trim gate settling) at every corner through `benches/blocks.toml`; it is not part of CI.
-| doc/ | design review table, design failure notes and plots |
+The comparator, trim array and core sheets and their symbols are typed out by `xschem/core_schematics.py`; edit that script, not the sheets.
