@@ -1,12 +1,11 @@
 """Trip point in normal operation on the rail against the one at the comparator input, codes 0 and +-31."""
 
-import os
 import sys
 import time
 from pathlib import Path
 
 import measure
-from spice import Spice, SpiceError
+from spice import Spice, SpiceError, signoff_environment
 
 DECK = Path(__file__).with_name("kickback.sp")
 TOP = Path(__file__).resolve().parent.parent / "spice" / "foyer_trip.spice"
@@ -89,12 +88,10 @@ class KickbackBench:
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"kickback: the sign-off environment is incomplete: {error}", file=sys.stderr)
+        folder, header, netlist, vdd = signoff_environment()
+    except SpiceError as error:
+        print(f"kickback: {error}", file=sys.stderr)
         return 1
     deck = folder / "kickback.sp"
     deck.write_text(DECK.read_text().format(header=header, netlist=netlist, top=TOP, vdd=vdd, common=COMMON_MODE_V,

@@ -3,10 +3,22 @@
 import ctypes
 import ctypes.util
 import os
+from pathlib import Path
 
 
 class SpiceError(Exception):
     """ngspice reported an error or could not run."""
+
+
+def signoff_environment():
+    """Run folder, kit header, netlist and supply that signoff hands a command bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"the sign-off environment is incomplete: {error}") from None
+    return folder, header, netlist, vdd
 
 
 class _Vector(ctypes.Structure):

@@ -1,6 +1,5 @@
 """Trip point of every trim code, core and output latch."""
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from spice import Spice, SpiceError
+from spice import Spice, SpiceError, signoff_environment
 
 COMMON_MODE_V = 0.85
 PERIOD_S = 2.5e-9
@@ -105,12 +104,10 @@ class TrimBench:
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"trim: the sign-off environment is incomplete: {error}", file=sys.stderr)
+        folder, header, netlist, vdd = signoff_environment()
+    except SpiceError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 1
     deck = folder / "trim.sp"
     deck.write_text(DECK.read_text().format(header=header, netlist=netlist, vdd=vdd, common=COMMON_MODE_V,

@@ -1,6 +1,5 @@
 """Trip point of every trim code on the rail, through the slice's own input networks."""
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from spice import Spice, SpiceError
+from spice import Spice, SpiceError, signoff_environment
 
 DECK = Path(__file__).with_name("trim_slice.sp")
 TOP = Path(__file__).resolve().parent.parent / "spice" / "foyer_trip.spice"
@@ -190,12 +189,10 @@ def figures(trips):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"trim_slice: the sign-off environment is incomplete: {error}", file=sys.stderr)
+        folder, header, netlist, vdd = signoff_environment()
+    except SpiceError as error:
+        print(f"trim_slice: {error}", file=sys.stderr)
         return 1
     for path in (header, netlist, TOP):
         if not Path(path).is_file():
