@@ -93,12 +93,16 @@ class TrimBench:
         return np.array(trips)
 
     def half_shifts(self, zero, lsb):
-        """Shift of the trip point at code zero with HALF on, in LSB, for either SIGN."""
+        """Shift of the trip point at code zero with HALF on, in LSB, for either SIGN.
+
+        The half branch sits opposite SIGN's magnitude side, so with SIGN 0 it must raise the trip
+        point and with SIGN 1 lower it; a shift the wrong way counts as negative.
+        """
         shifts = []
         for negative in (False, True):
             self.set_code(0, half=True, negative=negative)
             trip, _ = measure.bisect(self.decide, zero - BRACKET_V, zero + BRACKET_V, RESOLUTION_V)
-            shifts.append(abs(trip - zero) / lsb)
+            shifts.append((zero - trip if negative else trip - zero) / lsb)
             print(f"trim: HALF with SIGN {int(negative)} trips at {trip * 1e3:+.3f} mV", file=sys.stderr)
         return shifts
 

@@ -175,8 +175,10 @@ def figures(trips):
     lsb = (codes[0] - codes[-1]) / 62
     if lsb <= 0:
         raise measure.MeasureError(f"the trip point rises from code -31 to +31 by {-lsb * 62e3:.3f} mV")
+    # HALF with SIGN 0 is half a negative code and must raise the trip point, with SIGN 1 lower it;
+    # a shift the wrong way counts as negative
     zero = trips[0]
-    shifts = [abs(trips[position] - zero) / lsb for position in (NEGATIVE_HALF, POSITIVE_HALF)]
+    shifts = [(trips[NEGATIVE_HALF] - zero) / lsb, (zero - trips[POSITIVE_HALF]) / lsb]
     return codes, {
         "range_mv": f"{trim_range * 1e3:.3f}",
         "max_step_mv": f"{step * 1e3:.3f}",

@@ -180,10 +180,14 @@ def test_power_refuses_a_short_run():
 
 
 class FakeSpice:
-    """Answers trim decisions from a known transfer: trip = offset - code * lsb."""
+    """Answers trim decisions from a known transfer: trip = offset - code * lsb.
 
-    def __init__(self, offset, lsb, bad_code=None, slow_within=0.0):
+    HALF takes half a code off the magnitude, or adds it with half_way -1.
+    """
+
+    def __init__(self, offset, lsb, bad_code=None, slow_within=0.0, half_way=1):
         self.offset, self.lsb, self.bad_code, self.slow_within = offset, lsb, bad_code, slow_within
+        self.half_way = half_way
         self.sources = {}
         self.values = {}
         self.moments = []
@@ -197,6 +201,8 @@ class FakeSpice:
         assert not self.moments or moment > self.moments[-1]
         self.moments.append(moment)
         magnitude = sum(1 << bit for bit in range(5) if self.sources[f"vmag{bit}"] > 0.9)
+        if self.sources.get("vhalf", 0) > 0.9:
+            magnitude -= 0.5 * self.half_way
         code = -magnitude if self.sources["vsign"] > 0.9 else magnitude
         trip = self.offset - code * self.lsb
         if code == self.bad_code:
@@ -231,6 +237,13 @@ def test_trim_sweep_reads_a_latch_still_resolving_by_its_larger_output():
     expected = 1e-3 - np.arange(-31, 32) * 1.6e-3
     assert np.max(np.abs(trips - expected)) <= 0.03e-3
     assert bench.undecided > 0
+
+
+@pytest.mark.parametrize("half_way", [1, -1])
+def test_trim_half_branch_keeps_its_sign(half_way):
+    bench = trim.TrimBench(FakeSpice(1e-3, 1.6e-3, half_way=half_way), VDD)
+    shifts = bench.half_shifts(1e-3, 1.6e-3)
+    assert shifts == pytest.approx([0.5 * half_way] * 2, abs=0.03)
 
 
 def railstep_table(late_cycles=0):
@@ -394,6 +407,15 @@ def test_trim_slice_half_branch_takes_the_farther_sign():
     assert printed["half_lsb_sign1"] == "0.300"
 
 
+def test_trim_slice_half_branch_the_wrong_way_counts_negative():
+    trips = {code: -code * 2e-3 for code in range(-31, 32)}
+    trips[trim_slice.POSITIVE_HALF] = 1.0e-3
+    trips[trim_slice.NEGATIVE_HALF] = 1.0e-3
+    _, printed = trim_slice.figures(trips)
+    assert printed["half_lsb"] == "-0.500"
+    assert printed["half_lsb_sign0"] == "0.500"
+
+
 @pytest.mark.parametrize("environment", [{}, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.8 V"}])
 def test_trim_slice_refuses_an_incomplete_environment(monkeypatch, tmp_path, environment):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
@@ -412,27 +434,3 @@ def test_trim_slice_refuses_a_missing_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert trim_slice.main() == 1
-
-
-def railstep_table(late_cycles=0):
-    """A railstep run whose FLAG follows RAIL/2 against VREF, late_cycles clocks late after each step."""
-    time = np.arange(0, 204e-9, 5e-12)
-    clock = clock_wave(time, start=1e-9)
-    rail = np.full_like(time, 1.98)
-    for end, level in railstep_post.STEPS:
-        rail[time > end] = level
-    edges = 1e-9 + PERIOD * np.arange(82)
-    flag = np.zeros_like(time)
-    for edge in edges:
-        seen = np.interp(edge - late_cycles * PERIOD, time, rail)
-        flag[time >= edge + 1.0e-9] = VDD if seen / 2 < 0.85 else 0.0
-    return {
-        "time": time,
-        "v(vdd)": np.full_like(time, VDD),
-        "v(rail)": rail,
-        "v(flag)": flag,
-        "v(xana.clkc)": clock,
-        "v(xana.inp)": rail / 2,
-        "v(xana.inn)": np.full_like(time, 0.85),
-        "v(xana.tap)": rail / 2,
-    }

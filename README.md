@@ -59,7 +59,7 @@ All figures below are from the local run of commit c3c76e2 on 2026-12-25 (`signo
 
 The trim_slice figures are from `make trim-slice` runs of commit 747d135, in which the divider's upper MIM was still 29.6 um, and it is not part of CI. The offset bench runs at a 20 ps step, at which every ss run stops on a co-simulation error (see `doc/failures.rst`). What is open, and why, is in `signoff/pending`; the model, the logic bench and the stock flow of cal_search are not built yet.
 
-The local run took 2028 s of wall time and 177 minutes of CPU for `foyer_trip.toml` and 62 s and 3 minutes for `core.toml`, on 8 cores shared with other runs. By their own count the trim bench takes about 7 minutes of CPU a corner and the kickback bench about 5.
+The local run took 2028 s of wall time and 177 minutes of CPU for `foyer_trip.toml` and 62 s and 3 minutes for `core.toml`, on 8 cores shared with other runs. By their own count the trim bench takes about 7 minutes of CPU a corner and the kickback bench about 5. The clean-clone CI run of commit 697ef95 (`.ci/run` with CI=true and an empty HOME, on 8 cores) took 1503 s and 161 minutes of user CPU.
 
 ## Layout
 
