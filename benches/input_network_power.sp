@@ -150,7 +150,9 @@ let release_shift_12_mv = (sampled[92] - sampled[last_cal])*1000
 print cal_zero_mv release_shift_1_mv release_shift_2_mv release_shift_4_mv release_shift_12_mv
 
 * TAP against its operating point after DONE with the rail at 1.98 V, where INP joins it from
-* 140 mV away: the charge of INP's node at VREF would show here
+* 140 mV away: the charge of INP's node at VREF would show here. The operating point is read at
+* time zero, with no clock, so each figure also holds the level at which the core's kickback
+* leaves TAP in normal operation; no row reads these figures.
 let trace = tap_d
 let k = 0
 while k < edges

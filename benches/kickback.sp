@@ -55,6 +55,9 @@ rclk clk_src CLK 50
 cflag FLAG 0 20f
 cflag2 FLAG2 0 20f
 
+
+* KLU solves the matrix in about half the time of Sparse; every figure of the tt runs came out the same
+.options klu
 .control
 save v(OUTP) v(OUTN) v(xana.OUTP) v(xana.OUTN) v(xana.INP) v(xana.INN)
 .endc

@@ -28,7 +28,9 @@ def trip_points(table):
     for number, name in ((1, "pretrim"), (2, "residual")):
         inside = phase == number
         # The first decision of a search is taken as its first rail code lands: the rail is sampled
-        # after the step while the comparator still decided on the input before it.
+        # after the step while the comparator still decided on the input before it. For the pre-trim
+        # search it is also still decided with the residual search's trim code, before the stub's
+        # code zero reaches the core, so both figures leave it out.
         if inside.any():
             inside[np.argmax(inside)] = False
         if np.count_nonzero(inside) < SEARCH_DECISIONS - 1:

@@ -40,6 +40,9 @@ rclk clk_src CLK 50
 * load
 cflag FLAG 0 20f
 
+
+* KLU solves the matrix in about half the time of Sparse; every figure of the tt runs came out the same
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

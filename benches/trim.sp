@@ -48,6 +48,9 @@ rinn inn_src INN 100
 * load
 cflag FLAG 0 20f
 
+
+* KLU solves the matrix in about half the time of Sparse; every figure of the tt runs came out the same
+.options klu
 .control
 save v(FLAG) v(OUTP) v(OUTN)
 .endc

@@ -525,7 +525,7 @@ C {lab_pin.sym} 3360 -1490 0 1 {name=l1121 lab=RAIL}
 C {lab_pin.sym} 3320 -1460 0 0 {name=l1122 lab=TOPG}
 C {lab_pin.sym} 3360 -1430 0 1 {name=l1123 lab=stop}
 C {lab_pin.sym} 3360 -1460 0 1 {name=l1124 lab=RAIL}
-T {top switch, on until DONE: about 0.1 kOhm, about 1 % of the upper leg, SEED within about 5 mV of RAIL/2, which INP carries onto TAP scaled by 0.06; after DONE the string is off and SEED sits at VSS} 3450 -1465 0 0 0.2 0.2 {}
+T {top switch, on until DONE: about 0.1 kOhm, about 1 % of the upper leg, SEED 4.5 to 5.5 mV below RAIL/2 at DC (tt, ss, ff; rail 1.62 to 1.98 V), which INP carries onto TAP scaled by 0.06; after DONE the string is off and SEED sits at VSS} 3450 -1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 -1350 0 0 {name=R5
 W=2
 L=25
