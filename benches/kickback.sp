@@ -56,7 +56,7 @@ cflag FLAG 0 20f
 cflag2 FLAG2 0 20f
 
 
-* KLU solves the matrix in about half the time of Sparse; every figure of the tt runs came out the same
+* KLU took 57 to 70 % of the CPU time of Sparse in the runs timed; every figure of the tt runs came out the same
 .options klu
 .control
 save v(OUTP) v(OUTN) v(xana.OUTP) v(xana.OUTN) v(xana.INP) v(xana.INN)

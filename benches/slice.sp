@@ -38,7 +38,7 @@ rrst rst_src RST_N 50
 cflag FLAG 0 20f
 
 
-* KLU solves the matrix in about half the time of Sparse; every figure of the tt runs came out the same
+* KLU took 57 to 70 % of the CPU time of Sparse in the runs timed; every figure of the tt runs came out the same
 .options klu
 .control
 set num_threads=1

@@ -118,8 +118,8 @@ samples a corner for the offset figures. Every transistor figure below
 simulates the extracted core (comparator and trim array, capacitance
 only) with the divider, mux and output latch from their schematics and
 the logic as its routed netlist, in the clean-clone CI run of commit
-46d8345 (``.ci/run``). Model figures come from the model bench of the same
-run, and the yield figures from the record in ``doc/yield.rst``.
+46d8345 (``.ci/run``); the run of commit f88a045 gave each of them again.
+Model figures come from the model bench of the same runs, and the yield figures from the record in ``doc/yield.rst``.
 
 .. list-table::
    :header-rows: 1

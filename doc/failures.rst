@@ -431,3 +431,24 @@ I/gm, so the gap comes from the transient integration, and its mechanism
 has not been found. The yield record takes the transistors' LSB from the
 model bench's own trim bisections, and ``--step bias`` shows the record
 with the I/gm figure.
+
+CI past its CPU budget
+----------------------
+
+The clean-clone CI of commit da4ada5 took 235 minutes of user CPU, over
+the 200 minutes that a 2-core machine allows, with the same benches that
+had taken 173 to 199 minutes before; the offset bench's 60 runs alone took
+about 98 minutes by their run folders' times. Every bench solved its
+matrix with Sparse, ngspice's default here.
+
+Fix: every CI bench except the model's ``.noise`` deck sets ``.options
+klu``. At tt every figure of every foyer_trip bench came out the same as in
+the CI run of da4ada5 (``signoff sim signoff/foyer_trip.toml`` with all
+ngspice benches at tt, four offset samples), and, run beside each other, one offset run
+fell from 81 to 57 s of CPU and the power run from 498 to 285 s. The clean-clone CI of commit f88a045 gave the same
+figures at every corner and took 151 minutes of user CPU and 1515 s.
+
+A 20 ps step in place of 10 ps in the slice and railstep benches was tried
+as well and dropped: the slice bench stopped at 410 ns with "timestep too
+small" at the RST_N source at tt and ss, and the railstep bench's
+inp_error_mv moved by 0.4 to 0.7 mV.

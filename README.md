@@ -31,7 +31,7 @@ TAP and INN's reference REFN sit behind about 34 kOhm and 3.5 pF. The benches re
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit 46d8345 on 2026-12-25 (`.ci/run`, which ends with `signoff run signoff/foyer_trip.toml` and `signoff run signoff/core.toml`, both SIGNOFF OPEN). Every slice bench simulates the extracted core (capacitance only) with the divider, mux, output latch and logic from their schematics and netlists. The core's own delay row simulates the extracted core alone. Corners: tt is 1.80 V and 27 C, ss is 1.62 V and 0 C with high R and C, ff is 1.98 V and 100 C with low R and C. Mismatch rows use 20 fixed seeds at each corner.
+All figures below are from the clean-clone CI run of commit 46d8345 on 2026-12-25, and the run of commit f88a045 on 2026-12-26 gave each of them again (`.ci/run`, which ends with `signoff run signoff/foyer_trip.toml` and `signoff run signoff/core.toml`, both SIGNOFF OPEN). Every slice bench simulates the extracted core (capacitance only) with the divider, mux, output latch and logic from their schematics and netlists. The core's own delay row simulates the extracted core alone. Corners: tt is 1.80 V and 27 C, ss is 1.62 V and 0 C with high R and C, ff is 1.98 V and 100 C with low R and C. Mismatch rows use 20 fixed seeds at each corner.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ All figures below are from the clean-clone CI run of commit 46d8345 on 2026-12-2
 
 Every transistor figure is from the extracted core, the model row compares the model with the extracted core at each corner, the logic rows simulate the RTL, and the flow rows time the routed cal_search at the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. The trim_slice figures are from `make trim-slice` runs of commit 747d135, in which the divider's upper MIM was still 29.6 um, and it is not part of CI. Three offset runs give no figure because their decisions after DONE overlap by more than 0.2 mV (see `doc/failures.rst`), so signoff prints no pre-trim sigma; the sigmas in the table are taken over the runs that read (19, 20 and 18), from their post logs. What is open, and why, is in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the same figures with the model's and its curves, and `doc/yield.rst` the model's calibration-yield record.
 
-The clean-clone CI run of commit 46d8345 (`.ci/run` with CI=true and an empty HOME, on 8 cores) took 1725 s and 173 minutes of user CPU, and the same run of commit 2a407d1, which changed only the pending list and documents, took 1963 s and 199 minutes on a busier machine. That is at the 200 minutes that a 2-core machine allows, so the next change to the benches must make room: by the run folders' times in the 2a407d1 run, the offset bench's 60 runs take about 86 minutes, the trim bench 20, the startup bench 18, the kickback bench 17, the slice bench 16 and the power bench 10.
+The clean-clone CI run of commit f88a045 (`.ci/run` with CI=true and an empty HOME, on 8 cores) took 1515 s and 151 minutes of user CPU, and gave every figure of the table as the run of 46d8345 did. The runs before it took 173 to 235 minutes with ngspice's default Sparse solver, the last of them over the 200 minutes that a 2-core machine allows; every CI bench now solves with KLU, which took 57 to 70 % of Sparse's CPU time in the runs timed (`doc/failures.rst`). By the run folders' times in the f88a045 run, the offset bench's 60 runs take about 72 minutes, the trim bench 16, the slice bench 11, the startup bench 11 and the kickback bench 10.
 
 ## Layout
 
