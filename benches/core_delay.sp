@@ -34,7 +34,6 @@ xpp INP VSS TAPP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32
 xnn TAPN VDD INN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xpn INN VSS TAPN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
-
 * KLU took 57 to 70 % of the CPU time of Sparse in the runs timed; every figure of the tt runs came out the same
 .options klu
 .control

@@ -26,7 +26,6 @@ rclk clk_src CLK 50
 * load
 cflag FLAG 0 20f
 
-
 * KLU took 57 to 70 % of the CPU time of Sparse in the runs timed; every figure of the tt runs came out the same
 .options klu
 .control

@@ -48,7 +48,6 @@ rinn inn_src INN 100
 * load
 cflag FLAG 0 20f
 
-
 * KLU took 57 to 70 % of the CPU time of Sparse in the runs timed; every figure of the tt runs came out the same
 .options klu
 .control

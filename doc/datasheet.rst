@@ -119,7 +119,8 @@ simulates the extracted core (comparator and trim array, capacitance
 only) with the divider, mux and output latch from their schematics and
 the logic as its routed netlist, in the clean-clone CI run of commit
 46d8345 (``.ci/run``); the run of commit f88a045 gave each of them again.
-Model figures come from the model bench of the same runs, and the yield figures from the record in ``doc/yield.rst``.
+Model figures come from the model bench of the same runs, and the yield
+figures from the record in ``doc/yield.rst``.
 
 .. list-table::
    :header-rows: 1

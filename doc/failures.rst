@@ -445,7 +445,9 @@ Fix: every CI bench except the model's ``.noise`` deck sets ``.options
 klu``. At tt every figure of every foyer_trip bench came out the same as in
 the CI run of da4ada5 (``signoff sim signoff/foyer_trip.toml`` with all
 ngspice benches at tt, four offset samples), and, run beside each other, one offset run
-fell from 81 to 57 s of CPU and the power run from 498 to 285 s. The clean-clone CI of commit f88a045 gave the same
+fell from 81 to 57 s of CPU and the power run from 498 to 285 s.
+The core's own delay bench gave the same figures with both solvers to
+seven digits at tt and ss (``signoff sim signoff/core.toml core_delay``). The clean-clone CI of commit f88a045 gave the same
 figures at every corner and took 151 minutes of user CPU and 1515 s.
 
 A 20 ps step in place of 10 ps in the slice and railstep benches was tried

@@ -352,7 +352,7 @@ C {lab_pin.sym} 2480 -1990 0 1 {name=l1041 lab=VDD}
 C {lab_pin.sym} 2440 -1960 0 0 {name=l1042 lab=CALD}
 C {lab_pin.sym} 2480 -1930 0 1 {name=l1043 lab=hon}
 C {lab_pin.sym} 2480 -1960 0 1 {name=l1044 lab=VDD}
-T {NOR of CALD and DND: HO is high only in the hand-over; PMOS 4 um, since two stand in series} 2570 -1965 0 0 0.2 0.2 {}
+T {NOR of CALD and DND: HO is high only in the hand-over; PMOS 4 um, since two stand in series; NMOS 1 um each, which the series pair about matches in drive} 2570 -1965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 -1840 0 0 {name=M28 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -420,7 +420,7 @@ C {lab_pin.sym} 1020 -2390 0 1 {name=l1073 lab=VDD}
 C {lab_pin.sym} 980 -2360 0 0 {name=l1074 lab=CALB}
 C {lab_pin.sym} 1020 -2330 0 1 {name=l1075 lab=von1}
 C {lab_pin.sym} 1020 -2360 0 1 {name=l1076 lab=VDD}
-T {NOR of CALB and DNFD: VON is high in calibration only once the TAP and REFN switches are open; PMOS 4 um, since two stand in series} 1110 -2365 0 0 0.2 0.2 {}
+T {NOR of CALB and DNFD: VON is high in calibration only once the TAP and REFN switches are open; PMOS 4 um, since two stand in series; NMOS 1 um each, which the series pair about matches in drive} 1110 -2365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -2240 0 0 {name=M53 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
