@@ -77,7 +77,7 @@ logic-bench:
 	python3 benches/logic.py
 
 # block benches at every corner, outside CI
-BLOCK_BENCHES := divider input_mux input_network input_network_power output_latch lsb trim_driver noise
+BLOCK_BENCHES := divider input_mux input_network input_network_power output_latch lsb trim_driver noise vref_step
 
 blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do \
