@@ -116,7 +116,10 @@ INPUTS = {"INP", "INN", "CLK", "SIGN", "MAG4", "MAG3", "MAG2", "MAG1", "MAG0", "
 OUTPUTS = {"OUTP", "OUTN"}
 
 # unit device and pair size
-UNIT_W, UNIT_L, PAIR_UNITS = 0.42, 1, 52
+# A 0.42 x 0.6 um unit keeps one unit's current sigma near 0.15 LSB at ss. With 60 units a side the
+# LSB is about 1.5 mV at ss and 1.9 mV at ff, between the 1.36 mV that the trim range needs and the
+# 2.2 mV that the largest step allows.
+UNIT_W, UNIT_L, PAIR_UNITS = 0.42, 0.6, 60
 
 
 def comparator(path):
@@ -129,20 +132,20 @@ def comparator(path):
     # tail, reset and clock inverter
     sheet.text(-300, -460, "tail and reset", 0.3)
     sheet.fet("MTAIL", "nfet_01v8", -200, -300, "TAIL", "CLK", "VSS", "VSS", 6, 0.15, "TAIL near 30 mV in evaluation at ss")
-    sheet.fet("MRSTP", "pfet_01v8", 40, -300, "DIP", "CLK", "VDD", "VDD", 3, 0.15, "full reset of DIP at ss")
-    sheet.fet("MRSTN", "pfet_01v8", 280, -300, "DIN", "CLK", "VDD", "VDD", 3, 0.15, "full reset of DIN at ss")
-    sheet.fet("MCKP", "pfet_01v8", 520, -360, "CLKB", "CLK", "VDD", "VDD", 2, 0.15, "local clock inverter")
-    sheet.fet("MCKN", "nfet_01v8", 520, -220, "CLKB", "CLK", "VSS", "VSS", 1.5, 0.15, "fast fall: CLKB starts the latch")
+    sheet.fet("MRSTP", "pfet_01v8", 40, -300, "DIP", "CLK", "VDD", "VDD", 2, 0.15, "full reset of DIP at ss, light clock load")
+    sheet.fet("MRSTN", "pfet_01v8", 280, -300, "DIN", "CLK", "VDD", "VDD", 2, 0.15, "full reset of DIN at ss, light clock load")
+    sheet.fet("MCKP", "pfet_01v8", 520, -360, "CLKB", "CLK", "VDD", "VDD", 1.5, 0.15, "local clock inverter, scaled with MLT")
+    sheet.fet("MCKN", "nfet_01v8", 520, -220, "CLKB", "CLK", "VSS", "VSS", 1.1, 0.15, "fast fall: CLKB starts the latch")
 
     # latch
     sheet.text(800, -460, "latch", 0.3)
-    sheet.fet("MLT", "pfet_01v8", 900, -360, "LT", "CLKB", "VDD", "VDD", 8, 0.15, "latch tail, feeds both sides")
-    sheet.fet("MLPP", "pfet_01v8", 800, -180, "OUTP", "OUTN", "LT", "VDD", 4, 0.15, "outruns MDP once DIP is near 1 V")
-    sheet.fet("MLPN", "pfet_01v8", 1040, -180, "OUTN", "OUTP", "LT", "VDD", 4, 0.15, "outruns MDN once DIN is near 1 V")
-    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
-    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
-    sheet.fet("MDP", "nfet_01v8", 1280, -180, "OUTP", "DIP", "VSS", "VSS", 1, 0.15, "holds OUTP low until DIP falls")
-    sheet.fet("MDN", "nfet_01v8", 1520, -180, "OUTN", "DIN", "VSS", "VSS", 1, 0.15, "holds OUTN low until DIN falls")
+    sheet.fet("MLT", "pfet_01v8", 900, -360, "LT", "CLKB", "VDD", "VDD", 6, 0.15, "latch tail, feeds both sides, about one latch PMOS")
+    sheet.fet("MLPP", "pfet_01v8", 800, -180, "OUTP", "OUTN", "LT", "VDD", 5.4, 0.2, "area for about 5.6 mV of offset at ss, L 0.2 keeps OUTP light")
+    sheet.fet("MLPN", "pfet_01v8", 1040, -180, "OUTN", "OUTP", "LT", "VDD", 5.4, 0.2, "area for about 5.6 mV of offset at ss, L 0.2 keeps OUTN light")
+    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 2, 0.15, "pulls the losing side down, resolves 1 mV at ss")
+    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 2, 0.15, "pulls the losing side down, resolves 1 mV at ss")
+    sheet.fet("MDP", "nfet_01v8", 1280, -180, "OUTP", "DIP", "VSS", "VSS", 2, 0.3, "holds OUTP low until DIP falls, area for about 3 mV of offset at ss")
+    sheet.fet("MDN", "nfet_01v8", 1520, -180, "OUTN", "DIN", "VSS", "VSS", 2, 0.3, "holds OUTN low until DIN falls, area for about 3 mV of offset at ss")
 
     # input pair, one unit per instance
     sheet.text(-300, 140, "input pair: %d units a side, each its own instance" % PAIR_UNITS, 0.3)
@@ -158,8 +161,8 @@ def comparator(path):
 
 # gate drivers and trim reference
 SWITCH_W, PULL_W, LOGIC_W = 1.6, 0.105, 0.42
-COMPENSATION_AREA, HOLD_AREA = 6.5, 4.8
-HALF_L = 1.3
+COMPENSATION_AREA, HOLD_AREA = 3.9, 2.9
+HALF_L = 1.0
 FILTER_R_W, FILTER_R_L, FILTER_C = 1.41, 1, 11
 
 
@@ -192,15 +195,15 @@ def driver(sheet, x, y, tag, first, second, line, weight, title):
     # lend the line its charge from VDD
     # ON rises as the line connects and pushes most of the line's charge into it, so the 1 kOhm
     # source has little to replace. ON falls after the PMOS is off, into a line held at VSS.
-    side = round((COMPENSATION_AREA * weight) ** 0.5, 1)
+    side = max(2, round((COMPENSATION_AREA * weight) ** 0.5, 1))
     sheet.mim("C%sK" % tag, x + 960, y + 100, line, on, side, side, 1, "with CxH, ON's swing brings the line near 0.85 V at ss")
 
     # hold the line through evaluation
     # The falling TAIL pulls every line down through the units' gate capacitance. Both capacitors
     # scale with the weight, so that the sag is the same fraction for every bit and the wiring's
     # fixed load no longer favours the small bits.
-    side = round((HOLD_AREA * weight) ** 0.5, 1)
-    sheet.mim("C%sH" % tag, x + 1200, y + 100, line, "VSS", side, side, 1, "about 23 fF a unit with CxK")
+    side = max(2, round((HOLD_AREA * weight) ** 0.5, 1))
+    sheet.mim("C%sH" % tag, x + 1200, y + 100, line, "VSS", side, side, 1, "about 14 fF a unit with CxK, 2 um sides at least")
 
 
 def trim_array(path):
@@ -234,9 +237,9 @@ def trim_array(path):
         y += 500
     sheet.text(-300, y - 60, "half-LSB branches", 0.3)
     sheet.fet("MHP", "nfet_01v8_lvt", -200, y + 100, "DIP", "GHP", "TAIL", "VSS", "wu", "lh",
-              "unit width, L from the extracted core at ss for half a step")
+              "unit width, L for half a step at ss")
     sheet.fet("MHN", "nfet_01v8_lvt", -200, y + 300, "DIN", "GHN", "TAIL", "VSS", "wu", "lh",
-              "unit width, L from the extracted core at ss for half a step")
+              "unit width, L for half a step at ss")
 
     # drive the gates, the half lines as weight 2 for their gate area
     x0, y0 = 4400, 0
