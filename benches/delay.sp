@@ -15,7 +15,7 @@ rref vref_src VREF 1k
 * clock through the slice's core clock buffer
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * input
 * the sign alternates every cycle and changes in the middle of the reset phase

@@ -16,7 +16,7 @@ cref VREF 0 2p
 * clock through a kit clock buffer
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * code through kit buffers
 vsign sign_src 0 0

@@ -28,8 +28,8 @@ xbcal VDD VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
 * clock through a kit clock buffer for each core
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-xcks CLK VSS VSS VDD VDD CLKS sky130_fd_sc_hd__clkbuf_4
-xckh CLK VSS VSS VDD VDD CLKH sky130_fd_sc_hd__clkbuf_4
+xcks CLK VSS VSS VDD VDD CLKS sky130_fd_sc_hd__clkbuf_2
+xckh CLK VSS VSS VDD VDD CLKH sky130_fd_sc_hd__clkbuf_2
 
 * code through kit buffers; the switched inputs step with the third falling clock edge
 vmag4s mag4s_src 0 pulse(0 0 6.45n 100p 100p 1 2)

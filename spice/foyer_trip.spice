@@ -14,7 +14,7 @@ xout OUTP OUTN FLAG VDD VSS output_latch
 
 * clock and reset input buffers
 * separate clock buffers keep the logic's load off the core's clock edge
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 xckl CLK VSS VSS VDD VDD CLKL sky130_fd_sc_hd__clkbuf_2
 xrst RST_N VSS VSS VDD VDD RSTL sky130_fd_sc_hd__buf_2
 
