@@ -86,8 +86,8 @@ foreach point 1 2 3 4 5 6
   alter vmag1 dc = $&magnitude
   alter vmag0 dc = $&lowest
   alter vhalf dc = $&half_level
-  let low = -0.1*($point eq 1) - 0.01*($point ge 3)
-  let high = 0.1*($point eq 2) + 0.01*($point ge 3)
+  let low = -0.25*($point eq 1) - 0.01*($point ge 3)
+  let high = 0.25*($point eq 2) + 0.01*($point ge 3)
   set low = $&low
   set high = $&high
   repeat 13

@@ -28,10 +28,10 @@ def corner(**changes):
 
 def test_core_sizes_come_from_the_sheets():
     core = kit.core()
-    assert core.pair_units == 52
+    assert core.pair_units == 60
     assert core.trim_units == 31
-    assert core.unit_area == pytest.approx(0.42)
-    assert core.half_area == pytest.approx(0.42 * 1.3)
+    assert core.unit_area == pytest.approx(0.42 * 0.6)
+    assert core.half_area == pytest.approx(0.42 * 1.0)
 
 
 def test_every_group_is_matched_in_the_sheets():
@@ -40,9 +40,9 @@ def test_every_group_is_matched_in_the_sheets():
     for group in offset.GROUPS:
         dip, din = group.sides(devices)
         sizes[group.key] = (dip[0].model, dip[0].width, dip[0].length, len(dip))
-    assert sizes["input_pair"] == ("nfet_01v8_lvt", 0.42, 1, 52)
-    assert sizes["second_stage"] == ("nfet_01v8", 1, 0.15, 1)
-    assert sizes["latch_pmos"] == ("pfet_01v8", 4, 0.15, 1)
+    assert sizes["input_pair"] == ("nfet_01v8_lvt", 0.42, 0.6, 60)
+    assert sizes["second_stage"] == ("nfet_01v8", 2, 0.3, 1)
+    assert sizes["latch_pmos"] == ("pfet_01v8", 5.4, 0.2, 1)
     assert sizes["trim_units"][3] == 31
 
 
@@ -63,7 +63,7 @@ def test_pair_sigma_is_the_area_law():
     constant = kit.threshold_constant()
     devices = kit.devices()
     draws = {kit.DEVICE: kit.threshold_draw()}
-    assert offset.group_sigma(offset.PAIR, devices, draws) == pytest.approx(constant * math.sqrt(2 / (52 * 0.42)))
+    assert offset.group_sigma(offset.PAIR, devices, draws) == pytest.approx(constant * math.sqrt(2 / (60 * 0.42 * 0.6)))
 
 
 def test_offset_adds_groups_as_root_sum_of_squares():
@@ -76,8 +76,8 @@ def test_offset_adds_groups_as_root_sum_of_squares():
 SECOND_STAGE = offset.Group("second_stage", "second-stage inputs", "MDP", "MDN")
 NETLIST = """* cells
 .subckt core INP INN OUTP OUTN VDD VSS
-X1 OUTP dip VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
-X2 VSS din OUTN VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w={width} l=0.15
+X1 OUTP dip VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.3
+X2 VSS din OUTN VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w={width} l=0.3
 .ends core
 .subckt output_latch OUTP OUTN dip VDD VSS
 X3 OUTP dip VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -87,7 +87,7 @@ X3 OUTP dip VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 def test_series_sources_sit_on_the_dip_side_of_the_core(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(NETLIST.format(width=1))
+    path.write_text(NETLIST.format(width=2))
     shifted, sources = model_bench.shifted_netlist(path, tmp_path, [SECOND_STAGE], kit.devices())
     lines = shifted.read_text().splitlines()
     print(f"shifted netlist: {len(lines)} lines, sources {sources}")
@@ -102,10 +102,10 @@ def test_series_sources_sit_on_the_dip_side_of_the_core(tmp_path):
 
 def test_a_group_missing_from_the_netlist_stops_the_bench(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(NETLIST.format(width=1).replace("w=1 l=0.15\nX2", "w=0.5 l=0.15\nX2"))
+    path.write_text(NETLIST.format(width=2).replace("w=2 l=0.3\nX2", "w=0.5 l=0.3\nX2"))
     with pytest.raises(measure.MeasureError):
         model_bench.shifted_netlist(path, tmp_path, [SECOND_STAGE], kit.devices())
-    path.write_text(NETLIST.format(width=1).replace("X1 OUTP dip", "X1 OUTP dim"))
+    path.write_text(NETLIST.format(width=2).replace("X1 OUTP dip", "X1 OUTP dim"))
     with pytest.raises(measure.MeasureError):
         model_bench.shifted_netlist(path, tmp_path, [SECOND_STAGE], kit.devices())
 
