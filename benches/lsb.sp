@@ -16,7 +16,7 @@ cref VREF 0 2p
 * clock through a kit clock buffer
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * code through kit buffers
 vsign sign_src 0 0
@@ -86,8 +86,8 @@ foreach point 1 2 3 4 5 6
   alter vmag1 dc = $&magnitude
   alter vmag0 dc = $&lowest
   alter vhalf dc = $&half_level
-  let low = -0.1*($point eq 1) - 0.01*($point ge 3)
-  let high = 0.1*($point eq 2) + 0.01*($point ge 3)
+  let low = -0.25*($point eq 1) - 0.01*($point ge 3)
+  let high = 0.25*($point eq 2) + 0.01*($point ge 3)
   set low = $&low
   set high = $&high
   repeat 13
