@@ -48,7 +48,7 @@ build/flow/cal_search.spice: rtl/cal_search.sv flow/run.sh flow/config.mk flow/c
 # core layout, drawn by its script, and its picture
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl build/xschem/comparator.spice build/xschem/trim_array.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 	@test -s $@

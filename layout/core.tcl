@@ -7,16 +7,45 @@ snap internal
 load core -silent
 box 0 0 0 0
 
-# set pitches and spacings, um
-set pitch 0.6
-set gap 0.5
-set legmax 4.0
-set x0 0.0
-set y 0.0
-set count 0
-array set tracks {}
-array set extra {}
-set kicks {}
+# read every device of the comparator and the trim array from the netlists
+# device(NAME) is {model w l nets}; sizes may be expressions of the sheet's .param values.
+proc read_netlist {path} {
+    global device
+    set handle [open $path]
+    set text [string map [list "\n+" " "] [read $handle]]
+    close $handle
+    set params {}
+    foreach {- body} [regexp -all -inline -line {^\.param\s+(.*)$} $text] {
+        foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $body] {
+            dict set params $name $value
+        }
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^X(\S+)\s+(.*?)\s+sky130_fd_pr__(\S+)\s+(.*)$} $line -> name nets model rest]} {
+            set sizes {}
+            foreach {- key value} [regexp -all -inline {(\w+)=('[^']*'|\S+)} $rest] {
+                dict set sizes $key [string trim $value ']
+            }
+            foreach key {W L} {
+                set value [dict get $sizes $key]
+                dict for {param number} $params {
+                    regsub -all "\\m$param\\M" $value $number value
+                }
+                dict set sizes $key [expr double($value)]
+            }
+            set device($name) [list $model [dict get $sizes W] [dict get $sizes L] $nets]
+        }
+    }
+}
+read_netlist $root/build/xschem/comparator.spice
+read_netlist $root/build/xschem/trim_array.spice
+puts "core: read [array size device] devices"
+
+# count the instances whose names match a pattern
+proc count {pattern} {
+    global device
+    return [llength [array names device -regexp $pattern]]
+}
 
 # snap to the 5 nm grid
 proc q {value} {
@@ -25,551 +54,829 @@ proc q {value} {
 
 # paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    box [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
-# drop a via onto a track and note the track's extent
-proc via1 {net x ytrack} {
+# draw the vias, each with landing pads that meet the minimum areas
+proc via1 {x y} {
+    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.185}] [expr {$x + 0.25}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    rect m3contact [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# run a metal1 strap
+proc stub {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# note a point of a metal2 track, with a via from metal1 or without
+proc tap {net x y} {
     global tracks
-    rect m2contact [expr {$x - 0.13}] [expr {$ytrack - 0.13}] [expr {$x + 0.13}] [expr {$ytrack + 0.13}]
-    lappend tracks($net,[q $ytrack]) $x
+    via1 $x $y
+    lappend tracks($net,[q $y]) $x
 }
 
-# run a metal1 strap from a terminal to its track
-proc stub {net x yfrom ytrack} {
-    if {$ytrack > $yfrom} {
-        rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$ytrack + 0.25}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$ytrack - 0.25}] [expr {$x + 0.13}] $yfrom
+proc reach {net x y} {
+    global tracks
+    lappend tracks($net,[q $y]) $x
+}
+
+# run a strap from a terminal at yfrom to its track, or to its tap band
+# Channels are seen through views: track(VIEW,NET) is the track of NET for the rows of VIEW.
+proc link {view net x yfrom} {
+    global track band
+    if {[info exists band($view,$net)]} {
+        set yband $band($view,$net)
+        stub $x [expr {min($yfrom, $yband)}] [expr {max($yfrom, $yband)}]
+        return
     }
-    via1 $net $x $ytrack
+    set ytrack $track($view,$net)
+    if {$ytrack > $yfrom} {
+        stub $x [expr {$yfrom - 0.1}] [expr {$ytrack + 0.2}]
+    } else {
+        stub $x [expr {$ytrack - 0.2}] [expr {$yfrom + 0.1}]
+    }
+    tap $net $x $ytrack
 }
 
-# place one of the kit's devices from the box at x, y
-proc gencell {model x y args} {
+# stack the tracks of a channel from y by pitch, one slot of VIEW/NET items a track
+# Nets sharing a slot must lie apart along the track.
+proc channel {y pitch slots} {
+    global track
+    foreach slot $slots {
+        foreach item $slot {
+            set track($item) $y
+        }
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch}]
+}
+
+# width of a transistor of nf fingers
+proc span {l nf} {
+    return [expr {$nf * ($l + 0.29) + 0.29}]
+}
+
+# Place one of the kit's transistors and wire it. x is the diffusion's left edge, y the diffusion edge
+# that faces the channel of sources and drains, dir is 1 for gates above the diffusion and -1 below.
+# strips and gates name the nets left to right; sd and gate name the channels they go to.
+set count 0
+proc fet {model w l nf x y dir strips gates sd gate} {
     global count
     incr count
-    box [q $x]um [q $y]um [q $x]um [q $y]um
-    magic::gencell sky130::sky130_fd_pr__$model d$count {*}$args
+    set pmos [string match p* $model]
+    set bottom [expr {$dir > 0 ? $y : $y - $w}]
+    if {$pmos} {
+        set xbox [expr {$x - 0.18}]
+        set ybox [expr {$bottom - ($dir > 0 ? 0.31 : 0.5)}]
+        set pad 0.32
+    } else {
+        set xbox $x
+        set ybox [expr {$bottom - ($dir > 0 ? 0.13 : 0.44)}]
+        set pad 0.275
+    }
+    box [q $xbox]um [q $ybox]um [q $xbox]um [q $ybox]um
+    magic::gencell sky130::sky130_fd_pr__$model d$count w [q $w] l $l nf $nf guard 0 \
+        topc [expr {$dir > 0}] botc [expr {$dir < 0}]
+    set pitch [expr {$l + 0.29}]
+    set ypad [expr {$dir > 0 ? $bottom + $w + $pad : $bottom - $pad}]
+    set k 0
+    foreach net $strips {
+        if {$net ne "-"} {
+            link $sd $net [expr {$x + 0.145 + $k * $pitch}] $y
+        }
+        incr k
+    }
+    set k 0
+    foreach net $gates {
+        if {$net ne "-"} {
+            link $gate $net [expr {$x + 0.29 + $k * $pitch + $l / 2.0}] $ypad
+        }
+        incr k
+    }
+    return [span $l $nf]
 }
 
-# split wide devices into parallel legs of at most legmax
-proc legs {devices} {
-    global legmax
-    set result {}
-    foreach device $devices {
-        lassign $device model w l d g s fingers
-        if {$fingers eq ""} { set fingers 1 }
-        set count [expr {[string match res* $model] ? 1 : int(ceil($w / $legmax - 1e-9))}]
-        set leg [format %.3f [expr {$w / $count}]]
-        for {set i 0} {$i < $count} {incr i} {
-            lappend result [list $model $leg $l $d $g $s $fingers]
+# paint a tap band: diffusion, contacts, li and metal1
+# kind n is a substrate tap in an NMOS group, p a well tap
+proc band {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    rect $contact [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    rect metal1 [expr {$x1 + 0.025}] [expr {$y1 + 0.025}] [expr {$x2 - 0.025}] [expr {$y2 - 0.025}]
+}
+
+# ring an area with 0.5 um tap bands outside x1, y1, x2, y2; a well ring gets its n-well
+proc ring {kind x1 y1 x2 y2} {
+    band $kind [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] $y1
+    band $kind [expr {$x1 - 0.5}] $y2 [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    band $kind [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] $x1 [expr {$y2 + 0.5}]
+    band $kind $x2 [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    if {$kind eq "p"} {
+        rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
+    }
+}
+
+# set pitches and clearances, um
+set pitch 0.55
+set clear 0.4
+set gap 0.4
+set legmax 4.0
+
+# list the pair and trim units
+# The pair has units of gate INP and drain DIP (A) and of INN and DIN (B).
+lassign $device(MINP0) unit wu lu
+set pairs [count {^MINP\d+$}]
+lassign $device(MHP) - - lh
+set bits {}
+for {set bit 0} {[count "^MUP${bit}_\\d+\$"] > 0} {incr bit} {
+    lappend bits $bit
+}
+puts "core: $pairs pair units a side of $wu x $lu um, trim bits $bits, half branch L $lh um"
+
+# split the pair over four half rows a side, A B / B A / B A / A B
+set rows {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend rows [expr {$pairs / 4 + ($i == 0 || $i == 3 ? ($pairs % 4 + 1) / 2 : ($pairs % 4) / 2)}]
+}
+if {[tcl::mathop::+ {*}$rows] != $pairs} {
+    error "core: cannot split $pairs units into rows $rows"
+}
+
+# Order the trim units of one side. Each bit's units are split between the two trim rows and
+# spread along them, so that every bit sees the same gradient; a bit's odd unit goes to the end
+# of the first row, the half branch to the end of the second. The rows share their gate tracks.
+proc trim_order {side} {
+    global bits device
+    set keys {}
+    set odd {}
+    foreach bit $bits {
+        set units [count "^MU${side}${bit}_\\d+\$"]
+        set shared [expr {$units / 2}]
+        for {set j 0} {$j < $shared} {incr j} {
+            lappend keys [list [expr {($j + 0.5) / $shared}] [expr {-$bit}] G$side$bit]
         }
+        if {$units % 2} {
+            lappend odd G$side$bit
+        }
+    }
+    set common {}
+    foreach key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {
+        lappend common [lindex $key 2]
+    }
+    return [list $common $odd]
+}
+lassign [trim_order P] trim_common trim_odd_p
+lassign [trim_order N] - trim_odd_n
+
+# Describe a half row from the centre outwards: a list of {l nf strips gates}, strips and gates
+# also from the centre outwards. Every half row ends in a dummy at both sides.
+proc half_pair {units gate drain} {
+    global lu
+    set strips {}
+    set gates {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend strips [expr {$k % 2 ? $drain : "TAIL"}]
+        lappend gates $gate
+    }
+    lappend strips [expr {$units % 2 ? $drain : "TAIL"}]
+    return [list [list $lu $units $strips $gates]]
+}
+
+proc half_trim {gates drain half} {
+    global lu lh
+    set strips {}
+    set k 0
+    foreach gate $gates {
+        lappend strips [expr {$k % 2 ? $drain : "TAIL"}]
+        incr k
+    }
+    lappend strips [expr {$k % 2 ? $drain : "TAIL"}]
+    set items [list [list $lu [llength $gates] $strips $gates]]
+    if {$half ne ""} {
+        lappend items [list $lh 1 [list TAIL $drain] [list $half]]
+    }
+    return $items
+}
+
+
+# Draw a half row at y facing dir, side -1 left of the centre and 1 right. The inner dummy joins
+# the centre tap column on metal1, the outer one the ring; the units wire to the views sd and gate.
+proc half_row {side items y dir sd gate} {
+    global unit wu lu gap edge
+    set dummy [list $lu 1 {VSS VSS} {VSS}]
+    set all [concat [list $dummy] $items [list $dummy]]
+    set cursor 0.65
+    set last [expr {[llength $all] - 1}]
+    set ylow [expr {$dir > 0 ? $y : $y - $wu - 0.43}]
+    set yhigh [expr {$dir > 0 ? $y + $wu + 0.43 : $y}]
+    foreach item $all index [lsearch -all $all *] {
+        lassign $item l nf strips gates
+        set width [span $l $nf]
+        if {$side < 0} {
+            set x [expr {-$cursor - $width}]
+            set strips [lreverse $strips]
+            set gates [lreverse $gates]
+        } else {
+            set x $cursor
+        }
+        if {$index == 0 || $index == $last} {
+            fet $unit $wu $l 1 $x $y $dir {- -} {-} $sd $gate
+            set reach [expr {$index == 0 ? 0.0 : $side * (abs($edge(left)) + 0.25)}]
+            rect metal1 [expr {min($x, $reach)}] $ylow [expr {max($x + $width, $reach)}] $yhigh
+        } else {
+            fet $unit $wu $l $nf $x $y $dir $strips $gates $sd $gate
+        }
+        set cursor [expr {$cursor + $width + $gap}]
+    }
+}
+
+# find the widest half row, which sets the array's ring
+set widest 0
+foreach items [list [half_pair [lindex $rows 0] A A] [half_trim [concat $trim_common $trim_odd_p] D H] \
+                   [half_trim [concat $trim_common $trim_odd_n] D H]] {
+    set width [expr {0.65 + 2 * ([span $lu 1] + $gap)}]
+    foreach item $items {
+        lassign $item l nf
+        set width [expr {$width + [span $l $nf] + $gap}]
+    }
+    set widest [expr {max($widest, $width - $gap)}]
+}
+set edge(left) [expr {-$widest - 0.6}]
+set edge(right) [expr {$widest + 0.6}]
+
+# fill a dummy row at y facing dir, every terminal on the ring's metal1
+proc dummy_row {y dir yband} {
+    global unit wu lu widest edge
+    foreach side {-1 1} {
+        set nf [expr {int(($widest - 0.65 - 0.29) / ($lu + 0.29))}]
+        set width [span $lu $nf]
+        set x [expr {$side < 0 ? -0.65 - $width : 0.65}]
+        fet $unit $wu $lu $nf $x $y $dir [lrepeat [expr {$nf + 1}] -] [lrepeat $nf -] none none
+        set ylow [expr {$dir > 0 ? $yband : $y - $wu - 0.43}]
+        set yhigh [expr {$dir > 0 ? $y + $wu + 0.43 : $yband}]
+        rect metal1 [expr {$side < 0 ? $edge(left) - 0.25 : 0}] $ylow [expr {$side < 0 ? 0 : $edge(right) + 0.25}] $yhigh
+    }
+}
+
+# stack the array from its bottom tap band up
+# Rows alternate their facing, so that two rows share each channel. The stack maps onto itself
+# when turned half a turn about its centre with P and N exchanged, so DIP and DIN get the same wiring.
+puts "core: drawing the array"
+set spine(INP) -2.0
+set spine(DIP) -1.0
+set spine(TAIL) 0.0
+set spine(DIN) 1.0
+set spine(INN) 2.0
+set array(bottom) 0.0
+set y [expr {$array(bottom) + 0.5 + 0.6 + 0.13}]
+dummy_row $y 1 [expr {$array(bottom) + 0.25}]
+set y [expr {$y + $wu + 0.43 + $clear}]
+
+# first pair row, A B, gates up
+set rows_to_draw {}
+set y [channel $y $pitch {r1,TAIL {r1,DIP r1,DIN}}]
+set y [expr {$y + $clear}]
+lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 0] INP DIP] $y 1 r1 r1]
+lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 0] INN DIN] $y 1 r1 r1]
+set y [expr {$y + $wu + 0.275 + $clear}]
+
+# second pair row, B A, gates down
+set y [channel $y $pitch {{r1,INP r1,INN} r2,INN r2,INP}]
+set y [expr {$y + 0.275 + $clear + $wu}]
+lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 1] INN DIN] $y -1 r2 r2]
+lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 1] INP DIP] $y -1 r2 r2]
+set y [expr {$y + $clear}]
+
+# first trim row, P N, gates up; its odd units at the row ends
+set y [channel $y $pitch {r2,DIN r2,DIP {r2,TAIL t1,TAIL} {t1,DIP t1,DIN}}]
+set y [expr {$y + $clear}]
+lappend rows_to_draw [list half_row -1 [half_trim [concat $trim_common $trim_odd_p] DIP ""] $y 1 t1 t1]
+lappend rows_to_draw [list half_row 1 [half_trim [string map {GP GN} $trim_common] DIN GHN] $y 1 t1 t1]
+
+# trim gate tracks: odd units' lines nearest the first row, half lines nearest the second
+set ends [list [concat [lmap net $trim_odd_p {set net t1,$net}] t1,GHN]]
+set middle [lsort -unique $trim_common]
+set middle [lsort -decreasing $middle]
+for {set i 0} {$i < [llength $middle]} {incr i} {
+    set p [lindex $middle $i]
+    set n [string map {GP GN} [lindex $middle end-$i]]
+    lappend ends [list t1,$p t1,$n]
+}
+lappend ends [concat t1,GHP [lmap net $trim_odd_n {set net t1,[string map {GP GN} $net]}]]
+set y [expr {$y + $wu + 0.275 + $clear}]
+set array(first) $y
+set y [channel $y $pitch $ends]
+set array(last) $y
+foreach name [array names track t1,G*] {
+    set track(t2,[lindex [split $name ,] 1]) $track($name)
+}
+set array(lines) [expr {($track(t1,GHP) + $track(t1,GHN)) / 2.0}]
+
+# second trim row, P N, gates down
+set y [expr {$y + 0.275 + $clear + $wu}]
+lappend rows_to_draw [list half_row -1 [half_trim $trim_common DIP GHP] $y -1 t2 t2]
+lappend rows_to_draw [list half_row 1 [half_trim [string map {GP GN} [concat $trim_common $trim_odd_n]] DIN ""] $y -1 t2 t2]
+set y [expr {$y + $clear}]
+
+# third pair row, B A, gates up
+set y [channel $y $pitch {{t2,DIP t2,DIN} {t2,TAIL r3,TAIL} r3,DIN r3,DIP}]
+set y [expr {$y + $clear}]
+lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 2] INN DIN] $y 1 r3 r3]
+lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 2] INP DIP] $y 1 r3 r3]
+set y [expr {$y + $wu + 0.275 + $clear}]
+
+# fourth pair row, A B, gates down
+set y [channel $y $pitch {r3,INN r3,INP {r4,INP r4,INN}}]
+set y [expr {$y + 0.275 + $clear + $wu}]
+lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 3] INP DIP] $y -1 r4 r4]
+lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 3] INN DIN] $y -1 r4 r4]
+set y [expr {$y + $clear}]
+
+# dummy row above
+set y [channel $y $pitch {{r4,DIP r4,DIN} r4,TAIL}]
+set y [expr {$y + $clear + 0.43 + $wu}]
+dummy_row $y -1 [expr {$y + 0.13 + 0.6 + 0.25}]
+set y [expr {$y + 0.13 + 0.6}]
+
+# draw the rows once every channel is known
+foreach command $rows_to_draw {
+    {*}$command
+}
+
+# ring the array, with a tap column down its centre between the halves
+set array(top) $y
+ring n [expr {$edge(left)}] [expr {$array(bottom) + 0.5}] [expr {$edge(right)}] [expr {$array(top)}]
+band n -0.25 [expr {$array(bottom) + 0.5}] 0.25 $array(top)
+puts "core: array [q [expr {$edge(right) - $edge(left) + 1}]] x [q [expr {$array(top) + 0.5 - $array(bottom)}]] um"
+
+# split a device of the netlist, or one of its parts, into legs of at most 2 um
+# Each leg is {model w l nf strips gates}; strips name D and S, left to right.
+proc legs {name strips {parts 1}} {
+    global device
+    lassign $device($name) model w l nets
+    lassign $nets drain gate source
+    set w [expr {$w / $parts}]
+    set count [expr {int(ceil($w / 2.0 - 1e-9))}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [list $model [expr {$w / $count}] $l 1 [string map [list D $drain S $source] $strips] [list $gate]]
     }
     return $result
 }
 
-# Order the tracks of a channel. The two sides of the pair and of the latch
-# are kept apart by a VSS shield track; VSS and the group's rail are shields
-# only, since devices reach their rail through the tap straps. The list
-# starts farthest from the devices below a row and nearest above it; OUTP is
-# nearest below and OUTN above, so that both outputs see the same stubs.
-proc arrange {items side} {
-    set nets {}
+# place a row of devices centred on x, gap apart, and wire them
+proc centred_row {items x y dir sd gate} {
+    global gap
+    set total [expr {-$gap}]
     foreach item $items {
-        if {[lsearch -exact $nets $item] < 0} { lappend nets $item }
+        lassign $item model w l nf
+        set total [expr {$total + [span $l $nf] + $gap}]
     }
-    set blocks {}
-    if {[lsearch $nets OUTP] >= 0} {
-        lappend blocks [expr {$side eq "high" ? {OUTN VSS OUTP VSS} : {VSS OUTN VSS OUTP}}]
+    set cursor [expr {$x - $total / 2.0}]
+    foreach item $items {
+        lassign $item model w l nf strips gates
+        fet $model $w $l $nf $cursor $y $dir $strips $gates $sd $gate
+        set cursor [expr {$cursor + [span $l $nf] + $gap}]
     }
-    if {[lsearch $nets DIP] >= 0 && [lsearch $nets DIN] >= 0} {
-        set middle [expr {[lsearch $nets TAIL] >= 0 ? "TAIL" : "VSS"}]
-        lappend blocks [expr {$side eq "high" ? [list DIP $middle DIN VSS] : [list VSS DIP $middle DIN]}]
-    }
-    if {[lsearch $nets INP] >= 0 && [lsearch $nets INN] >= 0} {
-        lappend blocks {INP VSS INN}
-    }
-    set rest {}
-    foreach net $nets {
-        if {[lsearch -exact [join $blocks] $net] < 0} { lappend rest $net }
-    }
-    if {$side eq "high"} {
-        return [concat {*}$blocks $rest]
-    }
-    return [concat $rest {*}[lreverse $blocks]]
+    return [expr {$total / 2.0}]
 }
 
-# Draw one row: S/D tracks below, devices with gates up, gate tracks above.
-# A device is {model w l drain gate source ?fingers?}; a resistor is
-# {res_high_po_W w l top {} bottom}.
-proc row {devices {xstart 0.0}} {
-    global y pitch gap x0 right tracks rail
-    set devices [legs $devices]
-    set ystart $y
-    set low {}
-    set high {}
-    set height 0
-    foreach device $devices {
-        lassign $device model w l d g s
-        if {[string match res* $model]} {
-            lappend high $d
-            lappend low $s
-            set w [expr {$l + 4.16}]
-        } else {
-            if {$g ne $rail} { lappend high $g }
-            foreach net [list $d $s] {
-                if {$net ne $rail} { lappend low $net }
-            }
-        }
-        set height [expr {max($height, $w)}]
+# tallest device of a row
+proc tallest {items} {
+    set most 0
+    foreach item $items {
+        set most [expr {max($most, [lindex $item 1])}]
     }
-    set low [arrange $low low]
-    set high [arrange $high high]
-
-    # stack the tracks
-    set shields {}
-    set ylow [expr {$y + 0.4}]
-    foreach net $low {
-        if {$net eq "VSS" || $net eq $rail} {
-            lappend shields $ylow
-        } else {
-            set track($net) $ylow
-        }
-        set ylow [expr {$ylow + $pitch}]
-    }
-    set bottom [expr {$ylow - $pitch + 0.6}]
-    set top [expr {$bottom + $height}]
-    set yhigh [expr {$top + 1.0}]
-    foreach net $high {
-        if {$net eq "VSS" || $net eq $rail} {
-            lappend shields $yhigh
-        } else {
-            set gtrack($net) $yhigh
-        }
-        set yhigh [expr {$yhigh + $pitch}]
-    }
-    set y [expr {$yhigh - $pitch + 0.4}]
-
-    # place the devices left to right, diffusion tops aligned
-    set total 0.0
-    foreach device $devices {
-        lassign $device model w l d g s fingers
-        set total [expr {$total + $fingers * ($l + 0.29) + 0.29 + $gap}]
-    }
-    if {$xstart eq "right"} {
-        set xstart [expr {$right - $x0 - $total}]
-    } elseif {$xstart eq "centre"} {
-        set xstart [q [expr {($right - $x0 - $total) / 2.0}]]
-    }
-    set x [expr {$x0 + $xstart}]
-    foreach device $devices {
-        lassign $device model w l d g s fingers
-        if {[string match res* $model]} {
-            set ybox [expr {$top - $l - 4.16}]
-            gencell $model $x $ybox l $l guard 0
-            stub $d [expr {$x + $w / 2.0}] [expr {$top - 1.0}] $gtrack($d)
-            stub $s [expr {$x + $w / 2.0}] [expr {$ybox + 1.0}] $track($s)
-            set x [expr {$x + $w + 1.5}]
-            continue
-        }
-        set pitchf [expr {$l + 0.29}]
-        set width [expr {$fingers * $pitchf + 0.29}]
-        set dbottom [expr {$top - $w}]
-        if {[string match p* $model]} {
-            gencell $model [expr {$x - 0.18}] [expr {$dbottom - 0.31}] w $w l $l nf $fingers guard 0 topc 1 botc 0
-            set pad [expr {$top + 0.32}]
-        } else {
-            gencell $model $x [expr {$dbottom - 0.13}] w $w l $l nf $fingers guard 0 topc 1 botc 0
-            set pad [expr {$top + 0.275}]
-        }
-
-        # strap the strips: even ones are the drain side, odd ones the source
-        for {set k 0} {$k <= $fingers} {incr k} {
-            set net [expr {$k % 2 ? $s : $d}]
-            set xs [expr {$x + 0.145 + $k * $pitchf}]
-            if {$net eq $rail} {
-                rect metal1 [expr {$xs - 0.13}] [expr {$ystart - 0.45}] [expr {$xs + 0.13}] [expr {$dbottom + 0.2}]
-            } else {
-                stub $net $xs [expr {$dbottom + 0.2}] $track($net)
-            }
-        }
-
-        # join the gate pads with a metal1 bar and strap its middle
-        if {$fingers > 1} {
-            rect metal1 [expr {$x + 0.31}] [expr {$pad - 0.115}] [expr {$x + $width - 0.31}] [expr {$pad + 0.115}]
-        }
-        set xg [expr {$x + $width / 2.0}]
-        if {$g eq $rail} {
-            rect metal1 [expr {$xg - 0.13}] $pad [expr {$xg + 0.13}] [expr {$y + 0.35}]
-        } else {
-            stub $g $xg $pad $gtrack($g)
-        }
-        set x [expr {$x + $width + $gap}]
-    }
-    set right [expr {max($right, $x)}]
-
-    # join the shield tracks to VSS at its column only
-    foreach yshield $shields {
-        lappend tracks(VSS,[q $yshield]) [expr {$x0 + $xstart}] [expr {$x - $gap}]
-    }
+    return $most
 }
 
-# paint a tap band: diffusion, contacts, li and metal1
-proc band {kind a b c d metal} {
-    set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
-    set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
-    rect $diffusion $a $b $c $d
-    rect locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-    rect $contact [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
-    if {$metal} {
-        rect viali [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
-        rect metal1 [expr {$a + 0.025}] [expr {$b + 0.025}] [expr {$c - 0.025}] [expr {$d - 0.025}]
+# list the comparator's rows, mirrored about the centre
+# The clock inverter sits at the centre between the halves of the tail devices, so that OUTP and
+# OUTN see the same neighbours.
+set nmos [concat [legs MLNP {D S}] [legs MDP {D S}] [legs MTAIL {S D} 2] [legs MCKN {S D}] \
+              [legs MTAIL {D S} 2] [legs MDN {S D}] [legs MLNN {S D}]]
+set pmos [concat [legs MLPP {D S}] [legs MRSTP {D S}] [legs MLT {S D} 2] [legs MCKP {S D}] \
+              [legs MLT {D S} 2] [legs MRSTN {S D}] [legs MLPN {S D}]]
+
+# stack the comparator on the array, its NMOS group sharing the array's top tap band
+# The tail's spine stops at the first track, where the clock inverter's output takes over the centre.
+puts "core: drawing the comparator"
+set spine(OUTP) -3.0
+set spine(OUTN) 3.0
+set spine(CLKB) 0.0
+set band(cn,VSS) [expr {$array(top) + 0.25}]
+set y [expr {$array(top) + 0.5 + $clear + 0.3}]
+set y [channel $y $pitch {cn,TAIL {cn,OUTP cn,OUTN} cn,CLKB}]
+set y [expr {$y + $clear}]
+set rows_to_draw [list [list centred_row $nmos 0 $y 1 cn gn]]
+set y [expr {$y + [tallest $nmos] + 0.275 + $clear}]
+set y [channel $y $pitch {{gn,DIP gn,DIN} gn,CLK gn,OUTN gn,OUTP}]
+set y [expr {$y + $clear + 0.3}]
+set comparator(nmos) $y
+
+# PMOS well, gates below the row
+set y [expr {$y + 0.5 + 1.2 + 0.5}]
+set comparator(pmos) $y
+set y [expr {$y + $clear + 0.3}]
+set y [channel $y $pitch {gp,OUTN gp,OUTP gp,CLKB gp,CLK}]
+set y [expr {$y + $clear + 0.32 + [tallest $pmos]}]
+lappend rows_to_draw [list centred_row $pmos 0 $y -1 cp gp]
+set y [expr {$y + $clear}]
+set y [channel $y $pitch {{cp,DIP cp,DIN} cp,LT {cp,OUTP cp,OUTN} cp,CLKB}]
+set y [expr {$y + $clear + 0.3}]
+set band(cp,VDD) [expr {$y + 0.25}]
+set comparator(top) $y
+
+# draw the rows, then ring both groups
+set half 0
+foreach command $rows_to_draw {
+    set half [expr {max($half, [{*}$command])}]
+}
+set spine(CLK) [expr {-$half - 0.6}]
+set comparator(half) [expr {$half + 1.2}]
+ring n [expr {-$comparator(half)}] [expr {$array(top) + 0.5}] $comparator(half) $comparator(nmos)
+ring p [expr {-$comparator(half)}] $comparator(pmos) $comparator(half) $comparator(top)
+puts "core: comparator [q [expr {2 * $comparator(half) + 1}]] x [q [expr {$comparator(top) + 0.5 - $array(top)}]] um"
+
+# Place a list of devices outwards from distance d on side s (-1 left, 1 right), gap apart.
+# Items are {model w l nf strips gates} with strips and gates listed outwards; returns the
+# outer distance and, in places, each device's left edge and width.
+proc outwards {s d y dir items sd gate {spacing ""}} {
+    global gap places
+    if {$spacing eq ""} { set spacing $gap }
+    set places {}
+    foreach item $items {
+        lassign $item model w l nf strips gates
+        set width [span $l $nf]
+        if {$s < 0} {
+            set x [expr {-$d - $width}]
+            set strips [lreverse $strips]
+            set gates [lreverse $gates]
+        } else {
+            set x $d
+        }
+        fet $model $w $l $nf $x $y $dir $strips $gates $sd $gate
+        lappend places [list $x $width]
+        set d [expr {$d + $width + $spacing}]
     }
+    return [expr {$d - $spacing}]
 }
 
-# Ring the rows drawn since ybase with taps, with a tap strap between rows.
-# The straps keep every diffusion within the latch-up distance of a tap and
-# carry the rail to the devices. A p group is an n-tap ring in its own well.
-proc ring {kind rail ybase strips} {
-    global y x0 right
-    set margin 0.6
-    set width 0.5
-    set x1 [expr {$x0 - $margin - $width}]
-    set x2 [expr {$right + $margin}]
-    set y1 [expr {$ybase}]
-    set y2 [expr {$y + 0.2}]
-    band $kind $x1 $y1 [expr {$x2 + $width}] [expr {$y1 + $width}] 1
-    band $kind $x1 $y2 [expr {$x2 + $width}] [expr {$y2 + $width}] 1
-    band $kind $x1 $y1 [expr {$x1 + $width}] [expr {$y2 + $width}] 1
-    band $kind $x2 $y1 [expr {$x2 + $width}] [expr {$y2 + $width}] 1
-    foreach ystrip $strips {
-        band $kind $x1 $ystrip [expr {$x2 + $width}] [expr {$ystrip + $width}] 1
+# width of a list of devices placed outwards
+proc extent {items {spacing ""}} {
+    global gap
+    if {$spacing eq ""} { set spacing $gap }
+    set total [expr {-$spacing}]
+    foreach item $items {
+        lassign $item model w l nf
+        set total [expr {$total + [span $l $nf] + $spacing}]
     }
-    if {$kind eq "p"} {
-        rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + $width + 0.2}] [expr {$y2 + $width + 0.2}]
-    }
-
-    # join the ring to its rail at the lower right corner
-    via1 $rail [expr {$x2 + $width / 2.0}] [expr {$y1 + $width / 2.0}]
-    set y [expr {$y2 + $width + 1.8}]
+    return $total
 }
 
-# draw the rows of one well or of the substrate, then their ring
-proc group {kind net rows} {
-    global y rail
-    puts "core: drawing [llength $rows] rows on $net"
-    set rail $net
-    set ybase $y
-    set y [expr {$y + 0.8}]
+# Hand-draw a MIM capacitor with its bottom plate's tab below, top plate on metal4
+# The plate starts 0.4 um above ybottom, so that a via at ybottom reaches the tab.
+proc mim {x ybottom w l} {
+    set y [expr {$ybottom + 0.4}]
+    rect metal3 $x [expr {$y - 0.8}] [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
+    rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
+    rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
+    rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
+    return [expr {$y + $l + 0.4}]
+}
+
+# list one gate driver's devices by column, outwards
+# The line switch takes fingers of at most 4 um; the NAND's series devices sit side by side
+# with their shared node joined on metal1.
+proc driver_devices {tag} {
+    global device
+    lassign $device(M${tag}TP) model w l
+    set nf [expr {int(ceil($w / 4.0 - 1e-9))}]
+    set line [lindex $device(M${tag}TP) 3 0]
     set strips {}
-    foreach spec $rows {
-        if {$y > $ybase + 0.9} {
-            lappend strips [expr {$y + 0.2}]
-            set y [expr {$y + 1.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$k % 2 ? "VREFF" : $line}]
+    }
+    set switch [list [list $model [expr {$w / $nf}] $l $nf $strips [lrepeat $nf ${tag}_OFF]]]
+    set nmos [concat [legs M${tag}PD {D S}] [legs M${tag}IN {D S}]]
+    set nand [concat [legs M${tag}AN {D S}] [legs M${tag}BN {D S}]]
+    set pmos [concat [legs M${tag}IP {D S}] [legs M${tag}AP {S D}] [legs M${tag}BP {D S}]]
+    return [list $switch $nmos $nand $pmos]
+}
+
+# collect the drivers of both sides, small lines nearest the trim tracks
+set order {3 0 1 H - 2 4}
+foreach s {-1 1} side {P N} {
+    set stack($side) {}
+    foreach bit $order {
+        lappend stack($side) [expr {$bit eq "H" ? "H$side" : ($bit eq "-" ? "-" : "$side$bit")}]
+    }
+}
+
+# size the columns: line switches in a VREFF well, NMOS in the substrate, decode PMOS in a VDD well
+set wide(R) 0
+set wide(S) 2.5
+set wide(V) 0
+foreach tag [concat $stack(P) $stack(N)] {
+    if {$tag eq "-"} { continue }
+    lassign [driver_devices $tag] switch nmos nand pmos
+    set wide(R) [expr {max($wide(R), [extent $switch])}]
+    set wide(S) [expr {max($wide(S), [extent $nmos] + 1.0 + [extent $nand])}]
+    set wide(V) [expr {max($wide(V), [extent $pmos])}]
+}
+set wide(S) [expr {max($wide(S), [extent [legs MSIN {D S}]])}]
+set wide(V) [expr {max($wide(V), [extent [legs MSIP {D S}]])}]
+set lines [expr {[llength $order] - 1}]
+set column(bus) [expr {abs($edge(left)) + 0.5 + 0.6}]
+set column(R) [expr {$column(bus) + 0.5 * $lines + 1.0}]
+set column(S) [expr {$column(R) + $wide(R) + 1.2 + 2.2}]
+set column(V) [expr {$column(S) + $wide(S) + 1.2 + 2.2}]
+set column(in) [expr {$column(V) + $wide(V) + 1.2 + 1.5}]
+set inputs {MAG4 MAG3 MAG2 MAG1 MAG0 HALF SIGN SIGNB}
+set column(out) [expr {$column(in) + 0.5 * [llength $inputs]}]
+foreach s {-1 1} side {P N} {
+    set i 0
+    foreach tag $stack($side) {
+        if {$tag eq "-"} { continue }
+        set line [lindex $device(M${tag}TP) 3 0]
+        set column($line) [expr {$s * ($column(bus) + 0.25 + 0.5 * $i)}]
+        incr i
+    }
+    set i 0
+    foreach net $inputs {
+        set column($net/$side) [expr {$s * ($column(in) + 0.25 + 0.5 * $i)}]
+        incr i
+    }
+}
+
+# Draw one driver slot from ybottom on side s and return its top.
+# Tracks below the devices: the well's rail, OFF, ON and the line; above them: OFF, the
+# select's two inputs. OFF's two tracks meet through a metal1 jumper beside the NAND.
+proc slot {s side tag ybottom} {
+    global device pitch clear column wide track band places tracks
+    set view s$tag
+    set yrail [expr {$ybottom + 0.5}]
+    set y [channel $yrail $pitch [list "$view,VSS/$side $view,VDD/$side $view,VREFF/$side" $view,${tag}_OFF $view,${tag}_ON]]
+    lassign [driver_devices $tag] switch nmos nand pmos
+    set line [lindex $device(M${tag}TP) 3 0]
+    set first [lindex $device(M${tag}AN) 3 1]
+    set second [lindex $device(M${tag}BN) 3 1]
+    set yline [channel [expr {$y + $pitch}] $pitch [list $view,$line]]
+    set ydevice [expr {$yline + $clear}]
+    set tall [tallest [concat $switch $nmos $nand $pmos]]
+    set ygate [expr {$ydevice + $tall + 0.32 + $clear}]
+    set ytop [channel $ygate $pitch [list g$tag,${tag}_OFF g$tag,$first/$side g$tag,$second/$side]]
+
+    # devices and their rails, which run to the ring bands
+    set rename [list VSS VSS/$side VDD VDD/$side VREFF VREFF/$side $first $first/$side $second $second/$side ${tag}_X -]
+    foreach group [list switch nmos nand pmos] start [list $column(R) $column(S) 0 $column(V)] {
+        set start [expr {$start + 0.6}]
+        set items {}
+        foreach item [set $group] {
+            lassign $item model w l nf strips gates
+            lappend items [list $model $w $l $nf [string map $rename $strips] [string map $rename $gates]]
         }
-        row {*}$spec
-    }
-    ring $kind $net $ybase $strips
-}
-
-# list the input pair rows
-# Each row holds one half as 26 unit fingers on shared diffusion, in the
-# order B A A B, so that both centroids fall on the array centre while a row
-# carries only one of DIP and DIN; dummies close the rows and the array.
-set unit {nfet_01v8_lvt 0.42 1}
-proc pair_row {drain gate} {
-    global unit
-    set dummy [concat $unit VSS VSS VSS]
-    return [list [list $dummy [concat $unit TAIL $gate $drain 26] $dummy] right]
-}
-
-proc dummy_row {} {
-    global unit
-    return [list [list [concat $unit VSS VSS VSS 28]] right]
-}
-
-# list the trim unit rows
-# Each bit is split about the row centre, its units as fingers on shared
-# diffusion; the half branch (longer L) sits at one end.
-set half_l 1.3
-proc trim_row {drain side half} {
-    global unit half_l
-    set dummy [concat $unit VSS VSS VSS]
-    set devices [list $dummy]
-    lappend devices [list nfet_01v8_lvt 0.42 $half_l $drain G$half TAIL]
-    foreach bit {4 3 2 1 0 1 2 3 4} {
-        set count [expr {$bit == 0 ? 1 : (1 << $bit) / 2}]
-        lappend devices [concat $unit TAIL G$side$bit $drain $count]
-    }
-    lappend devices $dummy
-    return [list $devices]
-}
-
-# list the comparator's other devices, sized as in xschem/core_schematics.py
-# Both rows are mirror images about their centre, so that OUTP and OUTN
-# see the same neighbours; the clock devices sit at the ends.
-set comparator_n {
-    {nfet_01v8 6 0.15 TAIL CLK VSS}
-    {nfet_01v8 1 0.15 VSS DIP OUTP}
-    {nfet_01v8 1 0.15 OUTP OUTN VSS}
-    {nfet_01v8 1 0.15 VSS OUTP OUTN}
-    {nfet_01v8 1 0.15 OUTN DIN VSS}
-    {nfet_01v8 1.5 0.15 VSS CLK CLKB}
-}
-set comparator_p {
-    {pfet_01v8 3 0.15 DIP CLK VDD}
-    {pfet_01v8 4 0.15 OUTP OUTN LT}
-    {pfet_01v8 8 0.15 LT CLKB VDD}
-    {pfet_01v8 4 0.15 LT OUTP OUTN}
-    {pfet_01v8 3 0.15 VDD CLK DIN}
-    {pfet_01v8 2 0.15 VDD CLK CLKB}
-}
-
-# take the driver sizes from xschem/core_schematics.py
-set logic_w 0.42
-set switch_w 1.6
-set pull_w 0.105
-set kick_area 6.5
-set hold_area 4.8
-
-# Add one gate line's driver: a NAND decode and its inverter, the line switch
-# to VREFF, the pull-down, the kick capacitor from the inverter to the line and
-# the hold capacitor from the line to VSS.
-# The line follows VREFF while first and second are high, else VSS.
-# Each device goes to the row of its well: vdd and vreff are n-wells, vss the
-# substrate.
-proc driver {tag first second line weight} {
-    global driver_rows kicks logic_w switch_w pull_w kick_area hold_area
-    set logic [expr {max(1, $weight / 4)}]
-    set inverter [expr {max(1, $weight / 2)}]
-    set map [list % ${tag}_ FIRST $first SECOND $second LINE $line \
-                 WL [expr {$logic_w * $logic}] \
-                 WI [expr {$logic_w * $inverter}] \
-                 WSW [expr {$switch_w * $weight}] \
-                 WPD [expr {max(0.42, $pull_w * $weight)}]]
-    foreach {well device} [string map $map {
-        vdd {pfet_01v8 WL 0.15 %OFF FIRST VDD}
-        vdd {pfet_01v8 WL 0.15 %OFF SECOND VDD}
-        vss {nfet_01v8 WL 0.15 %OFF FIRST %X}
-        vss {nfet_01v8 WL 0.15 %X SECOND VSS}
-        vdd {pfet_01v8 WI 0.15 %ON %OFF VDD}
-        vss {nfet_01v8 WI 0.15 %ON %OFF VSS}
-        vreff {pfet_01v8_lvt WSW 0.35 LINE %OFF VREFF}
-        vss {nfet_01v8 WPD 0.15 LINE %OFF VSS}
-    }] {
-        lappend driver_rows($well) $device
-    }
-
-    # add the kick and hold capacitors, top plates on the line
-    # sides on a 0.1 um grid, as in the schematic
-    lappend kicks [list $line ${tag}_ON [expr {round(sqrt($kick_area * $weight) * 10) / 10.0}]]
-    lappend kicks [list $line VSS [expr {round(sqrt($hold_area * $weight) * 10) / 10.0}]]
-}
-
-# list the sign inverter and the gate drivers, one call a line
-set driver_rows(vss) {{nfet_01v8 0.42 0.15 SIGNB SIGN VSS}}
-set driver_rows(vdd) {{pfet_01v8 0.84 0.15 SIGNB SIGN VDD}}
-foreach bit {4 3 2 1 0} {
-    driver P$bit MAG$bit SIGNB GP$bit [expr {1 << $bit}]
-    driver N$bit MAG$bit SIGN GN$bit [expr {1 << $bit}]
-}
-driver HP HALF SIGN GHP 2
-driver HN HALF SIGNB GHN 2
-
-# draw the substrate group: resistor, decode, trim units around the pair, comparator
-# The decode and the resistor sit below the array and the comparator's rows
-# right above it, so that the DIP, DIN and TAIL columns span only the array
-# and the comparator. The comparator's rows sit at the right, next to the
-# columns, to keep the latch nodes short.
-set right 0.0
-group n VSS [list \
-    [list {{res_high_po_1p41 1.41 1 VREF {} VREFF}}] \
-    [list $driver_rows(vss)] \
-    [trim_row DIN N HN] \
-    [dummy_row] [pair_row DIN INN] [pair_row DIP INP] [pair_row DIP INP] [pair_row DIN INN] [dummy_row] \
-    [trim_row DIP P HP] \
-    [list $comparator_n right]]
-
-# draw the n-well groups on VDD and on VREFF
-# The line switches sit in a well of their own on VREFF, so that no junction faces VDD.
-set ywells $y
-group p VDD [list [list $comparator_p right] [list $driver_rows(vdd)]]
-group p VREFF [list [list $driver_rows(vreff)]]
-
-# Draw a MIM capacitor of side s at x, y by hand: the kit's generator draws
-# nothing under 2 um. The bottom plate leaves by a tab below the top plate,
-# up to metal4; both plates run right on metal4 to their columns.
-proc mim {x y side top bottom} {
-    global extra
-    rect metal3 $x $y [expr {$x + $side + 0.4}] [expr {$y + $side + 0.4}]
-    rect metal3 $x [expr {$y - 1.0}] [expr {$x + $side + 1.4}] [expr {$y + 0.2}]
-    rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $side + 0.2}] [expr {$y + $side + 0.2}]
-    rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $side + 0.005}] [expr {$y + $side + 0.005}]
-    rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $side}] [expr {$y + $side}]
-    set xtab [expr {$x + $side + 0.9}]
-    rect via3 [expr {$xtab - 0.16}] [expr {$y - 0.86}] [expr {$xtab + 0.16}] [expr {$y - 0.54}]
-    lappend extra($bottom) [expr {$y - 0.7}] [expr {$xtab - 0.3}]
-    lappend extra($top) [expr {$y + 0.2 + $side / 2.0}] [expr {$x + $side - 0.3}]
-}
-
-# place the kick and hold capacitors in a stack left of the wells, clear of the pair
-# The stack is aligned on its right edge, 3 um clear of the rings.
-puts "core: placing the capacitors"
-set ykick [expr {$ywells + 1.0}]
-foreach kick $kicks {
-    lassign $kick line bottom side
-    set side [q $side]
-    mim [expr {$x0 - 4.4 - $side}] $ykick $side $line $bottom
-    set ykick [expr {$ykick + $side + 2.6}]
-}
-
-# place the reference capacitor above the rows and the stack
-# The top plate leaves upward on metal4, clear of the bottom plate's side strip.
-set xcap $x0
-set ycap [expr {max($y, $ykick) + 1.0}]
-gencell cap_mim_m3_1 $xcap $ycap w 11 l 11
-rect metal4 [expr {$xcap + 5.0}] [expr {$ycap + 10.8}] [expr {$xcap + 7.0}] [expr {$ycap + 13.0}]
-lappend extra(VREFF) [expr {$ycap + 12.5}] [expr {$xcap + 5.0}]
-lappend extra(VSS) [expr {$ycap + 5.7}] [expr {$xcap + 12.36}]
-
-# give a metal3 column to every net on more than one track, and to every port
-puts "core: joining the tracks"
-set ports {INP INN CLK VREF SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF OUTP OUTN VDD VSS}
-array set span {}
-foreach key [array names tracks] {
-    lassign [split $key ,] net ytrack
-    lappend span($net) $ytrack
-}
-foreach net [array names extra] {
-    foreach {ystrap xstart} $extra($net) {
-        lappend span($net) $ystrap
-    }
-}
-set xcolumn [expr {$right + 1.6}]
-set columns {}
-foreach net [lsort [array names span]] {
-    set ys [lsort -real $span($net)]
-    if {[llength $ys] < 2 && [lsearch $ports $net] < 0} { continue }
-    lappend columns [list $net [lindex $ys 0] [lindex $ys end]]
-}
-
-# give both sides of the pair and of the latch the same column span
-foreach {first second} {DIP DIN INP INN OUTP OUTN} {
-    set a [lsearch -index 0 $columns $first]
-    set b [lsearch -index 0 $columns $second]
-    set ylow [expr {min([lindex $columns $a 1], [lindex $columns $b 1])}]
-    set yhigh [expr {max([lindex $columns $a 2], [lindex $columns $b 2])}]
-    lset columns $a [list $first $ylow $yhigh]
-    lset columns $b [list $second $ylow $yhigh]
-}
-
-# assign lanes
-# The latch's outputs get their columns over their own devices, to keep
-# those nodes light. The pair's nets take the lanes nearest the rows, two
-# lanes clear of the rings, with TAIL between DIP and DIN and a free lane
-# beside each of these. DIN takes the lane nearer the rings, which carries
-# more capacitance to VSS, because DIP's lane lies next to INP's.
-set columns [lsort -real -index 1 $columns]
-set local {OUTP OUTN}
-set critical {DIN TAIL DIP INP INN CLKB CLK}
-set spaced {DIN TAIL DIP INP}
-set sorted {}
-foreach net $critical {
-    foreach column $columns {
-        if {[lindex $column 0] eq $net} { lappend sorted $column }
-    }
-}
-foreach column $columns {
-    if {[lsearch $critical [lindex $column 0]] < 0} { lappend sorted $column }
-}
-set columns $sorted
-set lanes {1e9 1e9}
-array set lane {}
-foreach column $columns {
-    lassign $column net ylow yhigh
-    if {$net eq "VDD" || $net eq "VSS" || [lsearch $local $net] >= 0} { continue }
-    set chosen -1
-    if {[lsearch $critical $net] >= 0} {
-        lappend lanes 1e9
-        set lane($net) [expr {[llength $lanes] - 1}]
-        if {[lsearch $spaced $net] >= 0} { lappend lanes 1e9 }
-        continue
-    }
-    for {set i 0} {$i < [llength $lanes]} {incr i} {
-        if {[lindex $lanes $i] < $ylow - 2.0} {
-            set chosen $i
-            break
+        if {$group eq "nand"} {
+            set start [expr {$reached + 1.0}]
+            set jumper [expr {$s * ($reached + 0.5)}]
+        }
+        set reached [outwards $s $start $ydevice 1 $items $view g$tag]
+        if {$group eq "nand"} {
+            lassign [lindex $places 0] xa wa
+            lassign [lindex $places end] xb wb
+            set xfrom [expr {$s < 0 ? $xa + 0.145 : $xa + $wa - 0.145}]
+            set xto [expr {$s < 0 ? $xb + $wb - 0.145 : $xb + 0.145}]
+            set ymid [expr {$ydevice + [lindex $nand 0 1] / 2.0}]
+            rect metal1 $xfrom [expr {$ymid - 0.13}] $xto [expr {$ymid + 0.13}]
         }
     }
-    if {$chosen < 0} {
-        lappend lanes $yhigh
-        set chosen [expr {[llength $lanes] - 1}]
+    foreach net {VREFF VSS VDD} group {R S V} {
+        foreach edge [list [expr {$column($group) - 0.25}] [expr {$column($group) + $wide($group) + 1.45}]] {
+            tap $net/$side [expr {$s * $edge}] $yrail
+        }
+    }
+    tap ${tag}_OFF $jumper $track($view,${tag}_OFF)
+    tap ${tag}_OFF $jumper $track(g$tag,${tag}_OFF)
+    stub $jumper [expr {$track($view,${tag}_OFF) - 0.2}] [expr {$track(g$tag,${tag}_OFF) + 0.2}]
+
+    # kick capacitor innermost, hold capacitor beside it over the substrate column
+    lassign $device(C${tag}K) - kw kl
+    lassign $device(C${tag}H) - hw hl
+    set yon $track($view,${tag}_ON)
+    set xk [expr {$column(R) - 0.6}]
+    set xh [expr {max($xk + $kw + 0.4 + 3.0, $column(S) + 0.5 - $hw)}]
+    set xgap [expr {$xk + $kw + 0.4 + 1.5}]
+    if {$s < 0} {
+        set ktop [mim [expr {-$xk - $kw - 0.4}] $yon $kw $kl]
+        set htop [mim [expr {-$xh - $hw - 0.4}] $yrail $hw $hl]
     } else {
-        lset lanes $chosen $yhigh
+        set ktop [mim $xk $yon $kw $kl]
+        set htop [mim $xh $yrail $hw $hl]
     }
-    set lane($net) $chosen
+    set xon [expr {$s * ($xk + 0.5)}]
+    via2 $xon $yon
+    reach ${tag}_ON $xon $yon
+    set xvss [expr {$s * max($xh + 0.5, $column(S) + 0.5)}]
+    via2 $xvss $yrail
+    set yjoin [expr {$yon + 1.1}]
+    rect metal4 [expr {$s * ($xk + $kw - 0.5)}] [expr {$yjoin - 0.25}] [expr {$s * ($xh + 0.9)}] [expr {$yjoin + 0.25}]
+    rect metal4 [expr {$s * $xgap - 0.25}] [expr {$yline - 0.3}] [expr {$s * $xgap + 0.25}] [expr {$yjoin + 0.25}]
+    via3 [expr {$s * $xgap}] $yline
+    via2 [expr {$s * $xgap}] $yline
+    reach $line [expr {$s * $xgap}] $yline
+    return [expr {max($ytop + 0.25, max($ktop, $htop) + 1.4)}]
 }
-set lane(VDD) [llength $lanes]
-set lane(VSS) [expr {[llength $lanes] + 1}]
-array set xat {}
-foreach net [array names lane] {
-    set xat($net) [expr {$xcolumn + 0.84 * $lane($net)}]
+# Draw the sign inverter's slot (P side) or the reference resistor's (N side) and return its top.
+proc spare {s side ybottom} {
+    global device pitch clear column wide track port
+    set view spare$side
+    set yrail [expr {$ybottom + 0.5}]
+    set y [channel $yrail $pitch [list "$view,VSS/$side $view,VDD/$side" "$view,SIGNB/$side $view,VREFF/$side"]]
+    set ydevice [expr {$y + $clear}]
+    foreach edge [list [expr {$column(S) - 0.25}] [expr {$column(S) + $wide(S) + 1.45}]] {
+        tap VSS/$side [expr {$s * $edge}] $yrail
+    }
+    if {$side eq "P"} {
+        set rename [list VSS VSS/$side VDD VDD/$side SIGNB SIGNB/$side SIGN SIGN/$side]
+        set ygate [expr {$ydevice + [tallest [concat [legs MSIN {D S}] [legs MSIP {D S}]]] + 0.32 + $clear}]
+        set ytop [channel $ygate $pitch [list g$side,SIGN/$side]]
+        foreach name {MSIN MSIP} start [list $column(S) $column(V)] {
+            set items {}
+            foreach item [legs $name {D S}] {
+                lassign $item model w l nf strips gates
+                lappend items [list $model $w $l $nf [string map $rename $strips] [string map $rename $gates]]
+            }
+            outwards $s [expr {$start + 0.6}] $ydevice 1 $items $view g$side
+        }
+        foreach edge [list [expr {$column(V) - 0.25}] [expr {$column(V) + $wide(V) + 1.45}]] {
+            tap VDD/$side [expr {$s * $edge}] $yrail
+        }
+        return [expr {$ytop + 0.25}]
+    }
+
+    # the resistor stands upright, VREFF at its foot, VREF at its head
+    lassign $device(RF) model w l
+    set x [expr {$s < 0 ? -$column(S) - 0.6 - $w : $column(S) + 0.6}]
+    box [q $x]um [q $ydevice]um [q $x]um [q $ydevice]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] rf w $w l $l guard 0
+    set xc [expr {$x + $w / 2.0}]
+    link $view VREFF/$side $xc [expr {$ydevice + 1.0}]
+    tap VREFF/$side [expr {$s * ($column(R) + $wide(R) + 1.45)}] $track($view,VREFF/$side)
+    set head [expr {$ydevice + $l + 4.16}]
+    set port(VREF) [list metal1 [expr {$xc - 0.2}] [expr {$head - 1.2}] [expr {$xc + 0.2}] [expr {$head - 0.8}]]
+    return [expr {$head + 0.8}]
 }
 
-# put a local column at the mean of its vias
-foreach net $local {
-    set xs {}
-    foreach key [array names tracks $net,*] {
-        lappend xs {*}$tracks($key)
+# stack the driver slots of both sides from below the array
+puts "core: drawing the gate drivers"
+set ydrivers [expr {$array(bottom) - 3.0}]
+set y $ydrivers
+foreach P $stack(P) N $stack(N) {
+    set yline [expr {$y + 0.5 + 3 * $pitch}]
+    if {$P ne "-" && $yline > $array(first) - 0.6 && $yline < $array(last) + 0.6} {
+        set y [expr {$array(last) + 0.6 - 0.5 - 3 * $pitch}]
     }
-    set xat($net) [q [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    if {$P eq "-"} {
+        set top [expr {max([spare -1 P $y], [spare 1 N $y])}]
+    } else {
+        set top [expr {max([slot -1 P $P $y], [slot 1 N $N $y])}]
+    }
+    set y $top
 }
+set ytop $y
 
-# draw the metal2 tracks out to their columns
-# A side's tracks run on to its partner's column, so both sides have equal lengths.
-array set partner {DIP DIN DIN DIP INP INN INN INP}
-foreach key [array names tracks] {
-    lassign [split $key ,] net ytrack
-    set xs [lsort -real $tracks($key)]
-    set xlow [lindex $xs 0]
-    set xhigh [lindex $xs end]
-    if {[info exists xat($net)]} {
-        set xc $xat($net)
-        set xlow [expr {min($xlow, $xc)}]
-        set xhigh [expr {max($xhigh, $xc)}]
-        rect metal2 [expr {$xc - 0.25}] [expr {$ytrack - 0.185}] [expr {$xc + 0.25}] [expr {$ytrack + 0.185}]
-        rect m3contact [expr {$xc - 0.14}] [expr {$ytrack - 0.14}] [expr {$xc + 0.14}] [expr {$ytrack + 0.14}]
+# ring the columns of both sides
+foreach s {-1 1} {
+    foreach group {R S V} kind {p n p} {
+        set x1 [expr {$s * $column($group)}]
+        set x2 [expr {$s * ($column($group) + $wide($group) + 1.2)}]
+        ring $kind [expr {min($x1, $x2)}] $ydrivers [expr {max($x1, $x2)}] $ytop
     }
-    if {[info exists partner($net)]} {
-        set xhigh [expr {max($xhigh, $xat($partner($net)))}]
-    }
-    rect metal2 [expr {$xlow - 0.25}] [expr {$ytrack - 0.13}] [expr {$xhigh + 0.25}] [expr {$ytrack + 0.13}]
 }
+set drivers(bottom) [expr {$ydrivers - 0.5}]
+set drivers(top) [expr {$ytop + 0.5}]
+puts "core: drivers [q [expr {$column(out) - $column(bus)}]] x [q [expr {$drivers(top) - $drivers(bottom)}]] um a side"
 
-# draw the metal3 columns, the capacitor's metal4 straps and the port labels
-foreach column $columns {
-    lassign $column net ylow yhigh
-    set xc $xat($net)
-    rect metal3 [expr {$xc - 0.21}] [expr {$ylow - 0.5}] [expr {$xc + 0.21}] [expr {$yhigh + 0.5}]
-    if {[info exists extra($net)]} {
-        foreach {ystrap xstart} $extra($net) {
-            rect metal4 $xstart [expr {$ystrap - 0.3}] [expr {$xc + 0.3}] [expr {$ystrap + 0.3}]
-            rect metal3 [expr {$xc - 0.25}] [expr {$ystrap - 0.25}] [expr {$xc + 0.25}] [expr {$ystrap + 0.25}]
-            rect via3 [expr {$xc - 0.16}] [expr {$ystrap - 0.16}] [expr {$xc + 0.16}] [expr {$ystrap + 0.16}]
+# place the reference filter's capacitor above the comparator
+lassign $device(CF) - cw cl
+set xcap [expr {-($cw + 0.4) / 2.0}]
+set ycap [expr {$comparator(top) + 0.5 + 1.2}]
+set captop [mim $xcap $ycap $cw $cl]
+
+# Run the supplies on metal4 straps above everything: VREFF lowest, then VSS and VDD.
+# Each ring's top band rises to its strap on metal3.
+set ystrap(VREFF) [expr {max($captop, $drivers(top)) + 1.0}]
+set ystrap(VSS) [expr {$ystrap(VREFF) + 1.6}]
+set ystrap(VDD) [expr {$ystrap(VSS) + 1.6}]
+proc riser {x yband net} {
+    global ystrap
+    via1 $x $yband
+    via2 $x $yband
+    rect metal3 [expr {$x - 0.21}] $yband [expr {$x + 0.21}] $ystrap($net)
+    via3 $x $ystrap($net)
+}
+foreach s {-1 1} {
+    foreach group {R S V} net {VREFF VSS VDD} {
+        riser [expr {$s * ($column($group) + $wide($group) / 2.0 + 0.6)}] [expr {$drivers(top) - 0.25}] $net
+    }
+}
+riser [expr {$comparator(half) - 1.0}] [expr {$comparator(top) + 0.25}] VDD
+set xright [expr {$column(V) + $wide(V) + 2.0}]
+foreach net {VREFF VSS VDD} {
+    rect metal4 [expr {-$xright}] [expr {$ystrap($net) - 0.4}] $xright [expr {$ystrap($net) + 0.4}]
+}
+set port(VDD) [list metal4 -1.0 [expr {$ystrap(VDD) - 0.3}] 1.0 [expr {$ystrap(VDD) + 0.3}]]
+
+# join the capacitor: top plate up to VREFF, bottom plate by a metal3 arm to VSS
+rect metal4 [expr {-1.0}] [expr {$captop - 1.0}] 1.0 $ystrap(VREFF)
+rect metal3 $xcap [expr {$captop - 0.6}] [expr {$xcap + 0.6}] [expr {$ystrap(VSS) + 0.3}]
+via3 [expr {$xcap + 0.3}] $ystrap(VSS)
+
+# Run the select inputs and VSS below everything, from side to side.
+# VSS lies nearest the rings, so that their metal2 drops cross no other line.
+set ybus [expr {min($drivers(bottom), $array(bottom)) - 1.0}]
+foreach x [list 0.0 [expr {-$column(S) - $wide(S) / 2.0 - 0.6}] [expr {$column(S) + $wide(S) / 2.0 + 0.6}]] \
+        yband [list [expr {$array(bottom) + 0.25}] [expr {$drivers(bottom) + 0.25}] [expr {$drivers(bottom) + 0.25}]] {
+    via1 $x $yband
+    rect metal2 [expr {$x - 0.13}] $ybus [expr {$x + 0.13}] [expr {$yband + 0.2}]
+    reach VSS $x $ybus
+}
+set port(VSS) [list metal2 -0.13 [expr {$ybus - 0.13}] 0.13 [expr {$ybus + 0.13}]]
+set y $ybus
+foreach net $inputs {
+    set y [expr {$y - 0.6}]
+    foreach side {P N} {
+        tap $net $column($net/$side) $y
+        lappend extra($net/$side) $y
+    }
+}
+set ybottom [expr {$y - 0.5}]
+
+# draw the metal2 tracks out to their spines and columns, the metal3 spines and the metal1 columns
+proc finish {} {
+    global tracks spine column extra reaches
+    array set reaches [array get extra]
+    foreach key [lsort [array names tracks]] {
+        lassign [split $key ,] net ytrack
+        set xs $tracks($key)
+        if {[info exists spine($net)]} {
+            lappend xs $spine($net)
+            via2 $spine($net) $ytrack
+            lappend reaches($net) $ytrack
+        } elseif {[info exists column($net)]} {
+            lappend xs $column($net)
+            via1 $column($net) $ytrack
+            lappend reaches($net) $ytrack
+        }
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$ytrack - 0.13}] [expr {[lindex $xs end] + 0.2}] [expr {$ytrack + 0.13}]
+    }
+    foreach net [array names reaches] {
+        set ys [lsort -real $reaches($net)]
+        if {[info exists spine($net)]} {
+            rect metal3 [expr {$spine($net) - 0.21}] [expr {[lindex $ys 0] - 0.3}] [expr {$spine($net) + 0.21}] [expr {[lindex $ys end] + 0.3}]
+        } else {
+            rect metal1 [expr {$column($net) - 0.13}] [expr {[lindex $ys 0] - 0.2}] [expr {$column($net) + 0.13}] [expr {[lindex $ys end] + 0.2}]
         }
     }
-    set index [lsearch $ports $net]
-    if {$index >= 0} {
-        box [q [expr {$xc - 0.21}]]um [q [expr {$yhigh - 0.2}]]um [q [expr {$xc + 0.21}]]um [q [expr {$yhigh + 0.2}]]um
-        label $net c metal3
-        port make [expr {$index + 1}]
-    }
+}
+puts "core: joining the tracks"
+finish
+
+# label the ports on metal, in the order of the schematic
+foreach net {INP INN CLK OUTP OUTN} {
+    set yend [lindex [lsort -real $reaches($net)] end]
+    set port($net) [list metal3 [expr {$spine($net) - 0.2}] [expr {$yend - 0.2}] [expr {$spine($net) + 0.2}] [expr {$yend + 0.2}]]
+}
+foreach net {SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF} {
+    set yend [lindex [lsort -real $reaches($net/P)] end]
+    set x $column($net/P)
+    set port($net) [list metal1 [expr {$x - 0.12}] [expr {$yend - 0.2}] [expr {$x + 0.12}] [expr {$yend + 0.2}]]
+}
+set index 0
+foreach net {INP INN CLK VREF SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF OUTP OUTN VDD VSS} {
+    lassign $port($net) layer x1 y1 x2 y2
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $net c $layer
+    port make [incr index]
 }
 
 # write the layout
 select top cell
-puts "core: [llength $columns] columns, writing build/layout/core.gds"
 gds write $root/build/layout/core.gds
 quit -noprompt
