@@ -133,7 +133,7 @@ proc span {l nf} {
 # strips and gates name the nets left to right; sd and gate name the channels they go to.
 set count 0
 proc fet {model w l nf x y dir strips gates sd gate} {
-    global count
+    global count over
     incr count
     set pmos [string match p* $model]
     set bottom [expr {$dir > 0 ? $y : $y - $w}]
@@ -154,7 +154,13 @@ proc fet {model w l nf x y dir strips gates sd gate} {
     set k 0
     foreach net $strips {
         if {$net ne "-"} {
-            link $sd $net [expr {$x + 0.145 + $k * $pitch}] $y
+            set xstrip [expr {$x + 0.145 + $k * $pitch}]
+            if {[info exists over($sd,$net)]} {
+                rect metal1 [expr {$xstrip - 0.13}] $bottom [expr {$xstrip + 0.13}] [expr {$bottom + $w}]
+                tap $net $xstrip [expr {$bottom + $w / 2.0}]
+            } else {
+                link $sd $net $xstrip $y
+            }
         }
         incr k
     }
@@ -337,19 +343,24 @@ proc dummy_row {y dir yband} {
 # Rows alternate their facing, so that two rows share each channel. The stack maps onto itself
 # when turned half a turn about its centre with P and N exchanged, so DIP and DIN get the same wiring.
 puts "core: drawing the array"
-set spine(INP) -2.0
-set spine(DIP) -1.0
+set spine(INP) -3.0
+set spine(DIP) -1.5
 set spine(TAIL) 0.0
-set spine(DIN) 1.0
-set spine(INN) 2.0
+set spine(DIN) 1.5
+set spine(INN) 3.0
 set array(bottom) 0.0
 set y [expr {$array(bottom) + 0.5 + 0.6 + 0.13}]
 dummy_row $y 1 [expr {$array(bottom) + 0.25}]
 set y [expr {$y + $wu + 0.43 + $clear}]
 
 # first pair row, A B, gates up
+# TAIL runs on metal2 along the middle of each row's diffusion, straight on its sources, so
+# the channels carry only the drains.
 set rows_to_draw {}
-set y [channel $y $pitch {r1,TAIL {r1,DIP r1,DIN}}]
+foreach view {r1 r2 t1 t2 r3 r4} {
+    set over($view,TAIL) 1
+}
+set y [channel $y $pitch {{r1,DIP r1,DIN}}]
 set y [expr {$y + $clear}]
 lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 0] INP DIP] $y 1 r1 r1]
 lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 0] INN DIN] $y 1 r1 r1]
@@ -363,7 +374,7 @@ lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 1] INP DIP] $y -1
 set y [expr {$y + $clear}]
 
 # first trim row, P N, gates up; its odd units at the row ends
-set y [channel $y $pitch {r2,DIN r2,DIP {r2,TAIL t1,TAIL} {t1,DIP t1,DIN}}]
+set y [channel $y $pitch {r2,DIN r2,DIP {} {t1,DIP t1,DIN}}]
 set y [expr {$y + $clear}]
 lappend rows_to_draw [list half_row -1 [half_trim [concat $trim_common $trim_odd_p] DIP ""] $y 1 t1 t1]
 lappend rows_to_draw [list half_row 1 [half_trim [string map {GP GN} $trim_common] DIN GHN] $y 1 t1 t1]
@@ -394,7 +405,7 @@ lappend rows_to_draw [list half_row 1 [half_trim [string map {GP GN} [concat $tr
 set y [expr {$y + $clear}]
 
 # third pair row, B A, gates up
-set y [channel $y $pitch {{t2,DIP t2,DIN} {t2,TAIL r3,TAIL} r3,DIN r3,DIP}]
+set y [channel $y $pitch {{t2,DIP t2,DIN} {} r3,DIN r3,DIP}]
 set y [expr {$y + $clear}]
 lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 2] INN DIN] $y 1 r3 r3]
 lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 2] INP DIP] $y 1 r3 r3]
@@ -408,7 +419,7 @@ lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 3] INN DIN] $y -1
 set y [expr {$y + $clear}]
 
 # dummy row above
-set y [channel $y $pitch {{r4,DIP r4,DIN} r4,TAIL}]
+set y [channel $y $pitch {{r4,DIP r4,DIN}}]
 set y [expr {$y + $clear + 0.43 + $wu}]
 dummy_row $y -1 [expr {$y + 0.13 + 0.6 + 0.25}]
 set y [expr {$y + 0.13 + 0.6}]
@@ -476,8 +487,8 @@ set pmos [concat [legs MLPP {D S}] [legs MRSTP {D S}] [legs MLT {S D} 2] [legs M
 # stack the comparator on the array, its NMOS group sharing the array's top tap band
 # The tail's spine stops at the first track, where the clock inverter's output takes over the centre.
 puts "core: drawing the comparator"
-set spine(OUTP) -3.0
-set spine(OUTN) 3.0
+set spine(OUTP) -4.5
+set spine(OUTN) 4.5
 set spine(CLKB) 0.0
 set band(cn,VSS) [expr {$array(top) + 0.25}]
 set y [expr {$array(top) + 0.5 + $clear + 0.3}]
