@@ -215,9 +215,10 @@ for {set bit 0} {[count "^MUP${bit}_\\d+\$"] > 0} {incr bit} {
 puts "core: $pairs pair units a side of $wu x $lu um, trim bits $bits, half branch L $lh um"
 
 # split the pair over four half rows a side, A B / B A / B A / A B
+# The outer rows take the remainder, so that the array stays symmetric; that needs an even count.
 set rows {}
 for {set i 0} {$i < 4} {incr i} {
-    lappend rows [expr {$pairs / 4 + ($i == 0 || $i == 3 ? ($pairs % 4 + 1) / 2 : ($pairs % 4) / 2)}]
+    lappend rows [expr {$pairs / 4 + ($i == 0 || $i == 3 ? ($pairs % 4) / 2 : 0)}]
 }
 if {[tcl::mathop::+ {*}$rows] != $pairs} {
     error "core: cannot split $pairs units into rows $rows"
@@ -591,7 +592,7 @@ proc driver_devices {tag} {
 }
 
 # collect the drivers of both sides, small lines nearest the trim tracks
-set order {3 0 1 H - 2 4}
+set order {3 - 0 1 H 2 4}
 foreach s {-1 1} side {P N} {
     set stack($side) {}
     foreach bit $order {
@@ -792,8 +793,8 @@ set captop [mim $xcap $ycap $cw $cl]
 # Run the supplies on metal4 straps above everything: VREFF lowest, then VSS and VDD.
 # Each ring's top band rises to its strap on metal3.
 set ystrap(VREFF) [expr {max($captop, $drivers(top)) + 1.0}]
-set ystrap(VSS) [expr {$ystrap(VREFF) + 1.6}]
-set ystrap(VDD) [expr {$ystrap(VSS) + 1.6}]
+set ystrap(VSS) [expr {$ystrap(VREFF) + 1.3}]
+set ystrap(VDD) [expr {$ystrap(VSS) + 1.3}]
 proc riser {x yband net} {
     global ystrap
     via1 $x $yband
@@ -820,7 +821,7 @@ via3 [expr {$xcap + 0.3}] $ystrap(VSS)
 
 # Run the select inputs and VSS below everything, from side to side.
 # VSS lies nearest the rings, so that their metal2 drops cross no other line.
-set ybus [expr {min($drivers(bottom), $array(bottom)) - 1.0}]
+set ybus [expr {min($drivers(bottom), $array(bottom)) - 0.8}]
 foreach x [list 0.0 [expr {-$column(S) - $wide(S) / 2.0 - 0.6}] [expr {$column(S) + $wide(S) / 2.0 + 0.6}]] \
         yband [list [expr {$array(bottom) + 0.25}] [expr {$drivers(bottom) + 0.25}] [expr {$drivers(bottom) + 0.25}]] {
     via1 $x $yband
@@ -830,7 +831,7 @@ foreach x [list 0.0 [expr {-$column(S) - $wide(S) / 2.0 - 0.6}] [expr {$column(S
 set port(VSS) [list metal2 -0.13 [expr {$ybus - 0.13}] 0.13 [expr {$ybus + 0.13}]]
 set y $ybus
 foreach net $inputs {
-    set y [expr {$y - 0.6}]
+    set y [expr {$y - 0.5}]
     foreach side {P N} {
         tap $net $column($net/$side) $y
         lappend extra($net/$side) $y
