@@ -485,14 +485,15 @@ set nmos [concat [legs MLNP {D S}] [legs MDP {D S}] [legs MTAIL {S D} 2] [legs M
 set pmos [concat [legs MLPP {D S}] [legs MRSTP {D S}] [legs MLT {S D} 2] [legs MCKP {S D}] \
               [legs MLT {D S} 2] [legs MRSTN {S D}] [legs MLPN {S D}]]
 
-# stack the comparator on the array, its NMOS group sharing the array's top tap band
+# stack the comparator on the array, its NMOS group in a ring of its own 0.6 um above the array's
 # The tail's spine stops at the first track, where the clock inverter's output takes over the centre.
 puts "core: drawing the comparator"
+set comparator(bottom) [expr {$array(top) + 0.5 + 0.6 + 0.5}]
 set spine(OUTP) -4.5
 set spine(OUTN) 4.5
 set spine(CLKB) 0.0
-set band(cn,VSS) [expr {$array(top) + 0.25}]
-set y [expr {$array(top) + 0.5 + $clear + 0.3}]
+set band(cn,VSS) [expr {$comparator(bottom) - 0.25}]
+set y [expr {$comparator(bottom) + $clear + 0.3}]
 set y [channel $y $pitch {cn,TAIL {cn,OUTP cn,OUTN} cn,CLKB}]
 set y [expr {$y + $clear}]
 set rows_to_draw [list [list centred_row $nmos 0 $y 1 cn gn]]
@@ -521,9 +522,9 @@ foreach command $rows_to_draw {
 }
 set spine(CLK) [expr {-$half - 0.6}]
 set comparator(half) [expr {$half + 1.2}]
-ring n [expr {-$comparator(half)}] [expr {$array(top) + 0.5}] $comparator(half) $comparator(nmos)
+ring n [expr {-$comparator(half)}] $comparator(bottom) $comparator(half) $comparator(nmos)
 ring p [expr {-$comparator(half)}] $comparator(pmos) $comparator(half) $comparator(top)
-puts "core: comparator [q [expr {2 * $comparator(half) + 1}]] x [q [expr {$comparator(top) + 0.5 - $array(top)}]] um"
+puts "core: comparator [q [expr {2 * $comparator(half) + 1}]] x [q [expr {$comparator(top) + 1.0 - $comparator(bottom)}]] um"
 
 # Place a list of devices outwards from distance d on side s (-1 left, 1 right), gap apart.
 # Items are {model w l nf strips gates} with strips and gates listed outwards; returns the
@@ -808,6 +809,7 @@ foreach s {-1 1} {
     }
 }
 riser [expr {$comparator(half) - 1.0}] [expr {$comparator(top) + 0.25}] VDD
+riser [expr {-$comparator(half) - 0.25}] [expr {$comparator(nmos) + 0.25}] VSS
 set xright [expr {$column(V) + $wide(V) + 2.0}]
 foreach net {VREFF VSS VDD} {
     rect metal4 [expr {-$xright}] [expr {$ystrap($net) - 0.4}] $xright [expr {$ystrap($net) + 0.4}]
