@@ -8,7 +8,7 @@ load core -silent
 box 0 0 0 0
 
 # read every device of the comparator and the trim array from the netlists
-# device(NAME) is {model w l nets}; sizes may be expressions of the sheet's .param values.
+# Each device(NAME) is {model w l nets}, its sizes evaluated from the sheet's .param values.
 proc read_netlist {path} {
     global device
     set handle [open $path]
@@ -123,7 +123,18 @@ proc channel {y pitch slots} {
     return [expr {$y - $pitch}]
 }
 
-# width of a transistor of nf fingers
+# measure a list of devices placed outwards
+proc extent {items} {
+    global gap
+    set total [expr {-$gap}]
+    foreach item $items {
+        lassign $item model w l nf
+        set total [expr {$total + [span $l $nf] + $gap}]
+    }
+    return $total
+}
+
+# measure a transistor of nf fingers across
 proc span {l nf} {
     return [expr {$nf * ($l + 0.29) + 0.29}]
 }
@@ -175,7 +186,7 @@ proc fet {model w l nf x y dir strips gates sd gate} {
 }
 
 # paint a tap band: diffusion, contacts, li and metal1
-# kind n is a substrate tap in an NMOS group, p a well tap
+# Kind n is a substrate tap of an NMOS group, p a well tap.
 proc band {kind x1 y1 x2 y2} {
     set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
@@ -186,7 +197,7 @@ proc band {kind x1 y1 x2 y2} {
     rect metal1 [expr {$x1 + 0.025}] [expr {$y1 + 0.025}] [expr {$x2 - 0.025}] [expr {$y2 - 0.025}]
 }
 
-# ring an area with 0.5 um tap bands outside x1, y1, x2, y2; a well ring gets its n-well
+# ring an area with 0.5 um tap bands outside x1, y1, x2, y2, and give a well ring its n-well
 proc ring {kind x1 y1 x2 y2} {
     band $kind [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] $y1
     band $kind [expr {$x1 - 0.5}] $y2 [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
@@ -201,7 +212,6 @@ proc ring {kind x1 y1 x2 y2} {
 set pitch 0.55
 set clear 0.4
 set gap 0.4
-set legmax 4.0
 
 # list the pair and trim units
 # The pair has units of gate INP and drain DIP (A) and of INN and DIN (B).
@@ -215,7 +225,7 @@ for {set bit 0} {[count "^MUP${bit}_\\d+\$"] > 0} {incr bit} {
 puts "core: $pairs pair units a side of $wu x $lu um, trim bits $bits, half branch L $lh um"
 
 # split the pair over four half rows a side, A B / B A / B A / A B
-# The outer rows take the remainder, so that the array stays symmetric; that needs an even count.
+# The outer rows take the remainder, so that the array stays symmetric. That needs an even count.
 set rows {}
 for {set i 0} {$i < 4} {incr i} {
     lappend rows [expr {$pairs / 4 + ($i == 0 || $i == 3 ? ($pairs % 4) / 2 : 0)}]
@@ -225,8 +235,8 @@ if {[tcl::mathop::+ {*}$rows] != $pairs} {
 }
 
 # Order the trim units of one side. Each bit's units are split between the two trim rows and
-# spread along them, so that every bit sees the same gradient; a bit's odd unit goes to the end
-# of the first row, the half branch to the end of the second. The rows share their gate tracks.
+# spread along them, so that every bit sees the same gradient. A bit's odd unit goes to the end
+# of one row and the half branch to the end of the other. The rows share their gate tracks.
 proc trim_order {side} {
     global bits device
     set keys {}
@@ -354,7 +364,7 @@ set y [expr {$array(bottom) + 0.5 + 0.6 + 0.13}]
 dummy_row $y 1 [expr {$array(bottom) + 0.25}]
 set y [expr {$y + $wu + 0.43 + $clear}]
 
-# first pair row, A B, gates up
+# lay the first pair row, A B, gates up
 # TAIL runs on metal2 along the middle of each row's diffusion, straight on its sources, so
 # the channels carry only the drains.
 set rows_to_draw {}
@@ -367,20 +377,20 @@ lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 0] INP DIP] $y 1
 lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 0] INN DIN] $y 1 r1 r1]
 set y [expr {$y + $wu + 0.275 + $clear}]
 
-# second pair row, B A, gates down
+# lay the second pair row, B A, gates down
 set y [channel $y $pitch {{r1,INP r1,INN} r2,INN r2,INP}]
 set y [expr {$y + 0.275 + $clear + $wu}]
 lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 1] INN DIN] $y -1 r2 r2]
 lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 1] INP DIP] $y -1 r2 r2]
 set y [expr {$y + $clear}]
 
-# first trim row, P N, gates up; its odd units at the row ends
+# lay the first trim row, P N, gates up, with P's odd units and N's half branch at its ends
 set y [channel $y $pitch {r2,DIN r2,DIP {} {t1,DIP t1,DIN}}]
 set y [expr {$y + $clear}]
 lappend rows_to_draw [list half_row -1 [half_trim [concat $trim_common $trim_odd_p] DIP ""] $y 1 t1 t1]
 lappend rows_to_draw [list half_row 1 [half_trim [string map {GP GN} $trim_common] DIN GHN] $y 1 t1 t1]
 
-# trim gate tracks: odd units' lines nearest the first row, half lines nearest the second
+# stack the trim gate tracks, the lines of the first row's end units nearest it
 set ends [list [concat [lmap net $trim_odd_p {set net t1,$net}] t1,GHN]]
 set middle [lsort -unique $trim_common]
 set middle [lsort -decreasing $middle]
@@ -399,27 +409,27 @@ foreach name [array names track t1,G*] {
 }
 set array(lines) [expr {($track(t1,GHP) + $track(t1,GHN)) / 2.0}]
 
-# second trim row, P N, gates down
+# lay the second trim row, P N, gates down
 set y [expr {$y + 0.275 + $clear + $wu}]
 lappend rows_to_draw [list half_row -1 [half_trim $trim_common DIP GHP] $y -1 t2 t2]
 lappend rows_to_draw [list half_row 1 [half_trim [string map {GP GN} [concat $trim_common $trim_odd_n]] DIN ""] $y -1 t2 t2]
 set y [expr {$y + $clear}]
 
-# third pair row, B A, gates up
+# lay the third pair row, B A, gates up
 set y [channel $y $pitch {{t2,DIP t2,DIN} {} r3,DIN r3,DIP}]
 set y [expr {$y + $clear}]
 lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 2] INN DIN] $y 1 r3 r3]
 lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 2] INP DIP] $y 1 r3 r3]
 set y [expr {$y + $wu + 0.275 + $clear}]
 
-# fourth pair row, A B, gates down
+# lay the fourth pair row, A B, gates down
 set y [channel $y $pitch {r3,INN r3,INP {r4,INP r4,INN}}]
 set y [expr {$y + 0.275 + $clear + $wu}]
 lappend rows_to_draw [list half_row -1 [half_pair [lindex $rows 3] INP DIP] $y -1 r4 r4]
 lappend rows_to_draw [list half_row 1 [half_pair [lindex $rows 3] INN DIN] $y -1 r4 r4]
 set y [expr {$y + $clear}]
 
-# dummy row above
+# close the array with a dummy row
 set y [channel $y $pitch {{r4,DIP r4,DIN}}]
 set y [expr {$y + $clear + 0.43 + $wu}]
 dummy_row $y -1 [expr {$y + 0.13 + 0.6 + 0.25}]
@@ -454,11 +464,7 @@ proc legs {name strips {parts 1}} {
 # place a row of devices centred on x, gap apart, and wire them
 proc centred_row {items x y dir sd gate} {
     global gap
-    set total [expr {-$gap}]
-    foreach item $items {
-        lassign $item model w l nf
-        set total [expr {$total + [span $l $nf] + $gap}]
-    }
+    set total [extent $items]
     set cursor [expr {$x - $total / 2.0}]
     foreach item $items {
         lassign $item model w l nf strips gates
@@ -468,7 +474,7 @@ proc centred_row {items x y dir sd gate} {
     return [expr {$total / 2.0}]
 }
 
-# tallest device of a row
+# find the tallest device of a row
 proc tallest {items} {
     set most 0
     foreach item $items {
@@ -487,6 +493,8 @@ set pmos [concat [legs MLPP {D S}] [legs MRSTP {D S}] [legs MLT {S D} 2] [legs M
 
 # stack the comparator on the array, its NMOS group in a ring of its own 0.6 um above the array's
 # The tail's spine stops at the first track, where the clock inverter's output takes over the centre.
+# The latch's crossing gate tracks lie between two rail tracks, and CLK has a spine at both ends,
+# so that OUTP and OUTN see the same clock coupling.
 puts "core: drawing the comparator"
 set comparator(bottom) [expr {$array(top) + 0.5 + 0.6 + 0.5}]
 set spine(OUTP) -4.5
@@ -498,15 +506,15 @@ set y [channel $y $pitch {cn,TAIL {cn,OUTP cn,OUTN} cn,CLKB}]
 set y [expr {$y + $clear}]
 set rows_to_draw [list [list centred_row $nmos 0 $y 1 cn gn]]
 set y [expr {$y + [tallest $nmos] + 0.275 + $clear}]
-set y [channel $y $pitch {{gn,DIP gn,DIN} gn,CLK gn,OUTN gn,OUTP}]
+set y [channel $y $pitch {{gn,DIP gn,DIN} gn,CLK low,VSS gn,OUTN gn,OUTP high,VSS}]
 set y [expr {$y + $clear + 0.3}]
 set comparator(nmos) $y
 
-# PMOS well, gates below the row
+# stack the PMOS well, gates below its row
 set y [expr {$y + 0.5 + 1.2 + 0.5}]
 set comparator(pmos) $y
 set y [expr {$y + $clear + 0.3}]
-set y [channel $y $pitch {gp,OUTN gp,OUTP gp,CLKB gp,CLK}]
+set y [channel $y $pitch {low,VDD gp,OUTN gp,OUTP high,VDD gp,CLK gp,CLKB}]
 set y [expr {$y + $clear + 0.32 + [tallest $pmos]}]
 lappend rows_to_draw [list centred_row $pmos 0 $y -1 cp gp]
 set y [expr {$y + $clear}]
@@ -520,18 +528,23 @@ set half 0
 foreach command $rows_to_draw {
     set half [expr {max($half, [{*}$command])}]
 }
-set spine(CLK) [expr {-$half - 0.6}]
+set spine(CLK) [list [expr {-$half - 0.6}] [expr {$half + 0.6}]]
+foreach s {-1 1} {
+    foreach side {low high} {
+        tap VSS [expr {$s * ($half + 1.45)}] $track($side,VSS)
+        tap VDD [expr {$s * ($half + 1.45)}] $track($side,VDD)
+    }
+}
 set comparator(half) [expr {$half + 1.2}]
 ring n [expr {-$comparator(half)}] $comparator(bottom) $comparator(half) $comparator(nmos)
 ring p [expr {-$comparator(half)}] $comparator(pmos) $comparator(half) $comparator(top)
 puts "core: comparator [q [expr {2 * $comparator(half) + 1}]] x [q [expr {$comparator(top) + 1.0 - $comparator(bottom)}]] um"
 
 # Place a list of devices outwards from distance d on side s (-1 left, 1 right), gap apart.
-# Items are {model w l nf strips gates} with strips and gates listed outwards; returns the
-# outer distance and, in places, each device's left edge and width.
-proc outwards {s d y dir items sd gate {spacing ""}} {
+# Items are {model w l nf strips gates} with strips and gates listed outwards. It returns the
+# outer distance and leaves each device's left edge and width in places.
+proc outwards {s d y dir items sd gate} {
     global gap places
-    if {$spacing eq ""} { set spacing $gap }
     set places {}
     foreach item $items {
         lassign $item model w l nf strips gates
@@ -545,21 +558,9 @@ proc outwards {s d y dir items sd gate {spacing ""}} {
         }
         fet $model $w $l $nf $x $y $dir $strips $gates $sd $gate
         lappend places [list $x $width]
-        set d [expr {$d + $width + $spacing}]
+        set d [expr {$d + $width + $gap}]
     }
-    return [expr {$d - $spacing}]
-}
-
-# width of a list of devices placed outwards
-proc extent {items {spacing ""}} {
-    global gap
-    if {$spacing eq ""} { set spacing $gap }
-    set total [expr {-$spacing}]
-    foreach item $items {
-        lassign $item model w l nf
-        set total [expr {$total + [span $l $nf] + $spacing}]
-    }
-    return $total
+    return [expr {$d - $gap}]
 }
 
 # Hand-draw a MIM capacitor with its bottom plate's tab below, top plate on metal4
@@ -592,7 +593,9 @@ proc driver_devices {tag} {
     return [list $switch $nmos $nand $pmos]
 }
 
-# collect the drivers of both sides, small lines nearest the trim tracks
+# order the driver slots from the bottom, small lines nearest the trim tracks
+# The spare slot, which has no line, sits level with the trim tracks: their ends and the slots'
+# line tracks share the bus and must not meet at one height.
 set order {3 - 0 1 H 2 4}
 foreach s {-1 1} side {P N} {
     set stack($side) {}
@@ -655,7 +658,7 @@ proc slot {s side tag ybottom} {
     set ygate [expr {$ydevice + $tall + 0.32 + $clear}]
     set ytop [channel $ygate $pitch [list g$tag,${tag}_OFF g$tag,$first/$side g$tag,$second/$side]]
 
-    # devices and their rails, which run to the ring bands
+    # place the devices and run their rails to the ring bands
     set rename [list VSS VSS/$side VDD VDD/$side VREFF VREFF/$side $first $first/$side $second $second/$side ${tag}_X -]
     foreach group [list switch nmos nand pmos] start [list $column(R) $column(S) 0 $column(V)] {
         set start [expr {$start + 0.6}]
@@ -687,7 +690,7 @@ proc slot {s side tag ybottom} {
     tap ${tag}_OFF $jumper $track(g$tag,${tag}_OFF)
     stub $jumper [expr {$track($view,${tag}_OFF) - 0.2}] [expr {$track(g$tag,${tag}_OFF) + 0.2}]
 
-    # kick capacitor innermost, hold capacitor beside it over the substrate column
+    # put the kick capacitor innermost and the hold capacitor beside it over the substrate column
     lassign $device(C${tag}K) - kw kl
     lassign $device(C${tag}H) - hw hl
     set yon $track($view,${tag}_ON)
@@ -742,7 +745,7 @@ proc spare {s side ybottom} {
         return [expr {$ytop + 0.25}]
     }
 
-    # the resistor stands upright, VREFF at its foot, VREF at its head
+    # stand the resistor upright, VREFF at its foot and VREF at its head
     lassign $device(RF) model w l
     set x [expr {$s < 0 ? -$column(S) - 0.6 - $w : $column(S) + 0.6}]
     box [q $x]um [q $ydevice]um [q $x]um [q $ydevice]um
@@ -760,6 +763,7 @@ puts "core: drawing the gate drivers"
 set ydrivers [expr {$array(bottom) - 3.0}]
 set y $ydrivers
 foreach P $stack(P) N $stack(N) {
+    # lift a slot whose line track would meet the trim tracks' ends in the bus
     set yline [expr {$y + 0.5 + 3 * $pitch}]
     if {$P ne "-" && $yline > $array(first) - 0.6 && $yline < $array(last) + 0.6} {
         set y [expr {$array(last) + 0.6 - 0.5 - 3 * $pitch}]
@@ -808,38 +812,32 @@ foreach s {-1 1} {
         riser [expr {$s * ($column($group) + $wide($group) / 2.0 + 0.6)}] [expr {$drivers(top) - 0.25}] $net
     }
 }
-riser [expr {$comparator(half) - 1.0}] [expr {$comparator(top) + 0.25}] VDD
-riser [expr {-$comparator(half) - 0.25}] [expr {$comparator(nmos) + 0.25}] VSS
+foreach s {-1 1} {
+    riser [expr {$s * ($comparator(half) - 1.0)}] [expr {$comparator(top) + 0.25}] VDD
+    riser [expr {$s * ($comparator(half) + 0.25)}] [expr {$comparator(nmos) + 0.25}] VSS
+}
+riser [expr {$edge(left) - 0.25}] [expr {$array(top) + 0.25}] VSS
 set xright [expr {$column(V) + $wide(V) + 2.0}]
 foreach net {VREFF VSS VDD} {
     rect metal4 [expr {-$xright}] [expr {$ystrap($net) - 0.4}] $xright [expr {$ystrap($net) + 0.4}]
 }
 set port(VDD) [list metal4 -1.0 [expr {$ystrap(VDD) - 0.3}] 1.0 [expr {$ystrap(VDD) + 0.3}]]
+set port(VSS) [list metal4 [expr {-$xright + 0.2}] [expr {$ystrap(VSS) - 0.3}] [expr {-$xright + 1.2}] [expr {$ystrap(VSS) + 0.3}]]
 
 # join the capacitor: top plate up to VREFF, bottom plate by a metal3 arm to VSS
 rect metal4 [expr {-1.0}] [expr {$captop - 1.0}] 1.0 $ystrap(VREFF)
 rect metal3 $xcap [expr {$captop - 0.6}] [expr {$xcap + 0.6}] [expr {$ystrap(VSS) + 0.3}]
 via3 [expr {$xcap + 0.3}] $ystrap(VSS)
 
-# Run the select inputs and VSS below everything, from side to side.
-# VSS lies nearest the rings, so that their metal2 drops cross no other line.
-set ybus [expr {min($drivers(bottom), $array(bottom)) - 0.8}]
-foreach x [list 0.0 [expr {-$column(S) - $wide(S) / 2.0 - 0.6}] [expr {$column(S) + $wide(S) / 2.0 + 0.6}]] \
-        yband [list [expr {$array(bottom) + 0.25}] [expr {$drivers(bottom) + 0.25}] [expr {$drivers(bottom) + 0.25}]] {
-    via1 $x $yband
-    rect metal2 [expr {$x - 0.13}] $ybus [expr {$x + 0.13}] [expr {$yband + 0.2}]
-    reach VSS $x $ybus
-}
-set port(VSS) [list metal2 -0.13 [expr {$ybus - 0.13}] 0.13 [expr {$ybus + 0.13}]]
-set y $ybus
+# run the select inputs from side to side on metal2 under the straps
+set y [expr {$drivers(top) + 0.6}]
 foreach net $inputs {
-    set y [expr {$y - 0.5}]
     foreach side {P N} {
         tap $net $column($net/$side) $y
         lappend extra($net/$side) $y
     }
+    set y [expr {$y + 0.5}]
 }
-set ybottom [expr {$y - 0.5}]
 
 # draw the metal2 tracks out to their spines and columns, the metal3 spines and the metal1 columns
 proc finish {} {
@@ -849,8 +847,10 @@ proc finish {} {
         lassign [split $key ,] net ytrack
         set xs $tracks($key)
         if {[info exists spine($net)]} {
-            lappend xs $spine($net)
-            via2 $spine($net) $ytrack
+            foreach x $spine($net) {
+                lappend xs $x
+                via2 $x $ytrack
+            }
             lappend reaches($net) $ytrack
         } elseif {[info exists column($net)]} {
             lappend xs $column($net)
@@ -863,7 +863,9 @@ proc finish {} {
     foreach net [array names reaches] {
         set ys [lsort -real $reaches($net)]
         if {[info exists spine($net)]} {
-            rect metal3 [expr {$spine($net) - 0.21}] [expr {[lindex $ys 0] - 0.3}] [expr {$spine($net) + 0.21}] [expr {[lindex $ys end] + 0.3}]
+            foreach x $spine($net) {
+                rect metal3 [expr {$x - 0.21}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.21}] [expr {[lindex $ys end] + 0.3}]
+            }
         } else {
             rect metal1 [expr {$column($net) - 0.13}] [expr {[lindex $ys 0] - 0.2}] [expr {$column($net) + 0.13}] [expr {[lindex $ys end] + 0.2}]
         }
@@ -875,7 +877,8 @@ finish
 # label the ports on metal, in the order of the schematic
 foreach net {INP INN CLK OUTP OUTN} {
     set yend [lindex [lsort -real $reaches($net)] end]
-    set port($net) [list metal3 [expr {$spine($net) - 0.2}] [expr {$yend - 0.2}] [expr {$spine($net) + 0.2}] [expr {$yend + 0.2}]]
+    set x [lindex $spine($net) 0]
+    set port($net) [list metal3 [expr {$x - 0.2}] [expr {$yend - 0.2}] [expr {$x + 0.2}] [expr {$yend + 0.2}]]
 }
 foreach net {SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF} {
     set yend [lindex [lsort -real $reaches($net/P)] end]
