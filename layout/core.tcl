@@ -597,7 +597,7 @@ proc driver_devices {tag} {
 # The spare slot, which has no line, sits level with the trim tracks: their ends and the slots'
 # line tracks share the bus and must not meet at one height.
 set order {3 - 0 1 H 2 4}
-foreach s {-1 1} side {P N} {
+foreach side {P N} {
     set stack($side) {}
     foreach bit $order {
         lappend stack($side) [expr {$bit eq "H" ? "H$side" : ($bit eq "-" ? "-" : "$side$bit")}]
