@@ -446,14 +446,14 @@ ring n [expr {$edge(left)}] [expr {$array(bottom) + 0.5}] [expr {$edge(right)}] 
 band n -0.25 [expr {$array(bottom) + 0.5}] 0.25 $array(top)
 puts "core: array [q [expr {$edge(right) - $edge(left) + 1}]] x [q [expr {$array(top) + 0.5 - $array(bottom)}]] um"
 
-# split a device of the netlist, or one of its parts, into legs of at most 2 um
-# Each leg is {model w l nf strips gates}; strips name D and S, left to right.
-proc legs {name strips {parts 1}} {
+# split a device of the netlist, or one of its parts, into legs of at most widest um
+# Each leg is {model w l nf strips gates}, its strips naming D and S left to right.
+proc legs {name strips {parts 1} {widest 2.0}} {
     global device
     lassign $device($name) model w l nets
     lassign $nets drain gate source
     set w [expr {$w / $parts}]
-    set count [expr {int(ceil($w / 2.0 - 1e-9))}]
+    set count [expr {int(ceil($w / $widest - 1e-9))}]
     set result {}
     for {set i 0} {$i < $count} {incr i} {
         lappend result [list $model [expr {$w / $count}] $l 1 [string map [list D $drain S $source] $strips] [list $gate]]
@@ -575,21 +575,22 @@ proc mim {x ybottom w l} {
 }
 
 # list one gate driver's devices by column, outwards
-# The line switch takes fingers of at most 4 um; the NAND's series devices sit side by side
-# with their shared node joined on metal1.
+# The devices take legs and fingers of up to 4 and 5.2 um, which keep the columns narrow within
+# the height that the capacitors give the slots. The NAND's series devices sit side by side with
+# their shared node joined on metal1.
 proc driver_devices {tag} {
     global device
     lassign $device(M${tag}TP) model w l
-    set nf [expr {int(ceil($w / 4.0 - 1e-9))}]
+    set nf [expr {int(ceil($w / 5.2 - 1e-9))}]
     set line [lindex $device(M${tag}TP) 3 0]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {$k % 2 ? "VREFF" : $line}]
     }
     set switch [list [list $model [expr {$w / $nf}] $l $nf $strips [lrepeat $nf ${tag}_OFF]]]
-    set nmos [concat [legs M${tag}PD {D S}] [legs M${tag}IN {D S}]]
-    set nand [concat [legs M${tag}AN {D S}] [legs M${tag}BN {D S}]]
-    set pmos [concat [legs M${tag}IP {D S}] [legs M${tag}AP {S D}] [legs M${tag}BP {D S}]]
+    set nmos [concat [legs M${tag}PD {D S} 1 4.0] [legs M${tag}IN {D S} 1 4.0]]
+    set nand [concat [legs M${tag}AN {D S} 1 4.0] [legs M${tag}BN {D S} 1 4.0]]
+    set pmos [concat [legs M${tag}IP {D S} 1 4.0] [legs M${tag}AP {S D} 1 4.0] [legs M${tag}BP {D S} 1 4.0]]
     return [list $switch $nmos $nand $pmos]
 }
 
