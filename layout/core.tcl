@@ -574,6 +574,18 @@ proc mim {x ybottom w l} {
     return [expr {$y + $l + 0.4}]
 }
 
+# Hand-draw a MIM capacitor hanging below its tab, the tab reaching over to xtab
+# The plate ends 0.4 um below ytop, so that a via at ytop reaches the tab.
+proc drop {x ytop w l xtab} {
+    set y [expr {$ytop - 0.8 - $l - 0.4}]
+    rect metal3 $x $y [expr {$x + $w + 0.4}] [expr {$ytop + 0.4}]
+    rect metal3 [expr {min($x, $xtab - 0.3)}] [expr {$ytop - 0.4}] [expr {max($x + $w + 0.4, $xtab + 0.3)}] [expr {$ytop + 0.4}]
+    rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
+    rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
+    rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
+    return [expr {$y + $l - 0.5}]
+}
+
 # list one gate driver's devices by column, outwards
 # The devices take legs and fingers of up to 4 and 5.2 um, which keep the columns narrow within
 # the height that the capacitors give the slots. The NAND's series devices sit side by side with
@@ -641,11 +653,19 @@ foreach s {-1 1} side {P N} {
     }
 }
 
+# place a slot's hold capacitor beside its kick capacitor, over the substrate column
+proc hold_x {tag} {
+    global device column
+    lassign $device(C${tag}K) - kw
+    lassign $device(C${tag}H) - hw
+    return [expr {max($column(R) - 0.6 + $kw + 0.4 + 3.0, $column(S) + 0.5 - $hw)}]
+}
+
 # Draw one driver slot from ybottom on side s and return its top.
 # Tracks below the devices: the well's rail, OFF, ON and the line; above them: OFF, the
 # select's two inputs. OFF's two tracks meet through a metal1 jumper beside the NAND.
-proc slot {s side tag ybottom} {
-    global device pitch clear column wide track band places tracks
+proc slot {s side tag ybottom hang} {
+    global device pitch clear column wide track band places tracks hold
     set view s$tag
     set yrail [expr {$ybottom + 0.5}]
     set y [channel $yrail $pitch [list "$view,VSS/$side $view,VDD/$side $view,VREFF/$side" $view,${tag}_OFF $view,${tag}_ON]]
@@ -691,12 +711,40 @@ proc slot {s side tag ybottom} {
     tap ${tag}_OFF $jumper $track(g$tag,${tag}_OFF)
     stub $jumper [expr {$track($view,${tag}_OFF) - 0.2}] [expr {$track(g$tag,${tag}_OFF) + 0.2}]
 
-    # put the kick capacitor innermost and the hold capacitor beside it over the substrate column
+    # Hang the top slot's capacitors below their tabs: the kick capacitor inwards of the bus, over
+    # the free ground above the array, the hold capacitor outside every other slot's.
     lassign $device(C${tag}K) - kw kl
     lassign $device(C${tag}H) - hw hl
     set yon $track($view,${tag}_ON)
+    if {$hang} {
+        set xk [expr {$column(R) - 1.8 - $kw - 0.4}]
+        set xh [expr {$hold(edge) + 1.2}]
+        set xvss [expr {$column(S) + 0.5}]
+        set xon [expr {$xk + $kw - 0.1}]
+        set xland [expr {$column(R) - 0.3}]
+        if {$s < 0} {
+            set kplate [drop [expr {-$xk - $kw - 0.4}] $yon $kw $kl [expr {-$xon}]]
+            set hplate [drop [expr {-$xh - $hw - 0.4}] $yrail $hw $hl [expr {-$xvss}]]
+        } else {
+            set kplate [drop $xk $yon $kw $kl $xon]
+            set hplate [drop $xh $yrail $hw $hl $xvss]
+        }
+        via2 [expr {$s * $xon}] $yon
+        reach ${tag}_ON [expr {$s * $xon}] $yon
+        via2 [expr {$s * $xvss}] $yrail
+        foreach x [list [expr {$xk + 0.9}] [expr {$xh + 0.9}]] plate [list $kplate $hplate] {
+            rect metal4 [expr {$s * $x - 0.25}] $plate [expr {$s * $x + 0.25}] [expr {$yline + 0.25}]
+        }
+        rect metal4 [expr {$s * ($xk + 0.65)}] [expr {$yline - 0.25}] [expr {$s * ($xh + 1.15)}] [expr {$yline + 0.25}]
+        via3 [expr {$s * $xland}] $yline
+        via2 [expr {$s * $xland}] $yline
+        reach $line [expr {$s * $xland}] $yline
+        return [expr {$ytop + 0.5}]
+    }
+
+    # put the kick capacitor innermost and the hold capacitor beside it over the substrate column
     set xk [expr {$column(R) - 0.6}]
-    set xh [expr {max($xk + $kw + 0.4 + 3.0, $column(S) + 0.5 - $hw)}]
+    set xh [hold_x $tag]
     set xgap [expr {$xk + $kw + 0.4 + 1.5}]
     if {$s < 0} {
         set ktop [mim [expr {-$xk - $kw - 0.4}] $yon $kw $kl]
@@ -763,6 +811,7 @@ proc spare {s side ybottom} {
 puts "core: drawing the gate drivers"
 set ydrivers [expr {$array(bottom) - 3.0}]
 set y $ydrivers
+set below {}
 foreach P $stack(P) N $stack(N) {
     # lift a slot whose line track would meet the trim tracks' ends in the bus
     set yline [expr {$y + 0.5 + 3 * $pitch}]
@@ -772,7 +821,24 @@ foreach P $stack(P) N $stack(N) {
     if {$P eq "-"} {
         set top [expr {max([spare -1 P $y], [spare 1 N $y])}]
     } else {
-        set top [expr {max([slot -1 P $P $y], [slot 1 N $N $y])}]
+        lassign $device(C${P}K) - kw kl
+        lassign $device(C${P}H) - hw hl
+        set hang [expr {$P eq [lindex $stack(P) end]}]
+
+        # keep the hanging hold capacitor clear of the capacitors below it
+        if {$hang} {
+            set bottom [expr {$y + 0.5 - 1.2 - $hl}]
+            set hold(edge) 0
+            foreach item $below {
+                lassign $item right upper
+                if {$upper > $bottom - 1.2} {
+                    set hold(edge) [expr {max($hold(edge), $right)}]
+                }
+            }
+        }
+        set top [expr {max([slot -1 P $P $y $hang], [slot 1 N $N $y $hang])}]
+        lappend below [list [expr {$column(R) - 0.2 + $kw}] [expr {$y + 1.7 + 2 * $pitch + $kl}]]
+        lappend below [list [expr {[hold_x $P] + $hw + 0.4}] [expr {$y + 1.7 + $hl}]]
     }
     set y $top
 }
@@ -815,9 +881,10 @@ foreach s {-1 1} {
 }
 foreach s {-1 1} {
     riser [expr {$s * ($comparator(half) - 1.0)}] [expr {$comparator(top) + 0.25}] VDD
-    riser [expr {$s * ($comparator(half) + 0.25)}] [expr {$comparator(nmos) + 0.25}] VSS
+    riser [expr {$s * ($comparator(half) + 0.25)}] [expr {$array(top) + 0.25}] VSS
+    via1 [expr {$s * ($comparator(half) + 0.25)}] [expr {$comparator(nmos) + 0.25}]
+    via2 [expr {$s * ($comparator(half) + 0.25)}] [expr {$comparator(nmos) + 0.25}]
 }
-riser [expr {$edge(left) - 0.25}] [expr {$array(top) + 0.25}] VSS
 set xright [expr {$column(V) + $wide(V) + 2.0}]
 foreach net {VREFF VSS VDD} {
     rect metal4 [expr {-$xright}] [expr {$ystrap($net) - 0.4}] $xright [expr {$ystrap($net) + 0.4}]
