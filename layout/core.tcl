@@ -210,6 +210,7 @@ proc ring {kind x1 y1 x2 y2} {
 
 # set pitches and clearances, um
 set pitch 0.55
+set tight 0.48
 set clear 0.4
 set gap 0.4
 
@@ -606,10 +607,9 @@ proc driver_devices {tag} {
     return [list $switch $nmos $nand $pmos]
 }
 
-# order the driver slots from the bottom, small lines nearest the trim tracks
-# The spare slot, which has no line, sits level with the trim tracks: their ends and the slots'
-# line tracks share the bus and must not meet at one height.
-set order {3 - 0 1 H 2 4}
+# order the driver slots from the bottom: the spare slot, then the lines from small to large
+# The small bits have the smallest capacitors, so they get the shortest lines to the trim tracks.
+set order {- 0 1 H 2 3 4}
 foreach side {P N} {
     set stack($side) {}
     foreach bit $order {
@@ -665,19 +665,19 @@ proc hold_x {tag} {
 # Tracks below the devices: the well's rail, OFF, ON and the line; above them: OFF, the
 # select's two inputs. OFF's two tracks meet through a metal1 jumper beside the NAND.
 proc slot {s side tag ybottom hang} {
-    global device pitch clear column wide track band places tracks hold
+    global device tight clear column wide track band places tracks hold
     set view s$tag
     set yrail [expr {$ybottom + 0.5}]
-    set y [channel $yrail $pitch [list "$view,VSS/$side $view,VDD/$side $view,VREFF/$side" $view,${tag}_OFF $view,${tag}_ON]]
+    set y [channel $yrail $tight [list "$view,VSS/$side $view,VDD/$side $view,VREFF/$side" $view,${tag}_OFF $view,${tag}_ON]]
     lassign [driver_devices $tag] switch nmos nand pmos
     set line [lindex $device(M${tag}TP) 3 0]
     set first [lindex $device(M${tag}AN) 3 1]
     set second [lindex $device(M${tag}BN) 3 1]
-    set yline [channel [expr {$y + $pitch}] $pitch [list $view,$line]]
+    set yline [channel [expr {$y + $tight}] $tight [list $view,$line]]
     set ydevice [expr {$yline + $clear}]
     set tall [tallest [concat $switch $nmos $nand $pmos]]
     set ygate [expr {$ydevice + $tall + 0.32 + $clear}]
-    set ytop [channel $ygate $pitch [list g$tag,${tag}_OFF g$tag,$first/$side g$tag,$second/$side]]
+    set ytop [channel $ygate $tight [list g$tag,${tag}_OFF g$tag,$first/$side g$tag,$second/$side]]
 
     # place the devices and run their rails to the ring bands
     set rename [list VSS VSS/$side VDD VDD/$side VREFF VREFF/$side $first $first/$side $second $second/$side ${tag}_X -]
@@ -760,7 +760,7 @@ proc slot {s side tag ybottom hang} {
     via2 $xvss $yrail
     set yjoin [expr {$yon + 1.1}]
     rect metal4 [expr {$s * ($xk + $kw - 0.5)}] [expr {$yjoin - 0.25}] [expr {$s * ($xh + 0.9)}] [expr {$yjoin + 0.25}]
-    rect metal4 [expr {$s * $xgap - 0.25}] [expr {$yline - 0.3}] [expr {$s * $xgap + 0.25}] [expr {$yjoin + 0.25}]
+    rect metal4 [expr {$s * $xgap - 0.3}] [expr {$yline - 0.3}] [expr {$s * $xgap + 0.3}] [expr {$yjoin + 0.25}]
     via3 [expr {$s * $xgap}] $yline
     via2 [expr {$s * $xgap}] $yline
     reach $line [expr {$s * $xgap}] $yline
@@ -768,10 +768,10 @@ proc slot {s side tag ybottom hang} {
 }
 # Draw the sign inverter's slot (P side) or the reference resistor's (N side) and return its top.
 proc spare {s side ybottom} {
-    global device pitch clear column wide track port
+    global device tight clear column wide track port
     set view spare$side
     set yrail [expr {$ybottom + 0.5}]
-    set y [channel $yrail $pitch [list "$view,VSS/$side $view,VDD/$side" "$view,SIGNB/$side $view,VREFF/$side"]]
+    set y [channel $yrail $tight [list "$view,VSS/$side $view,VDD/$side" "$view,SIGNB/$side $view,VREFF/$side"]]
     set ydevice [expr {$y + $clear}]
     foreach edge [list [expr {$column(S) - 0.25}] [expr {$column(S) + $wide(S) + 1.45}]] {
         tap VSS/$side [expr {$s * $edge}] $yrail
@@ -779,7 +779,7 @@ proc spare {s side ybottom} {
     if {$side eq "P"} {
         set rename [list VSS VSS/$side VDD VDD/$side SIGNB SIGNB/$side SIGN SIGN/$side]
         set ygate [expr {$ydevice + [tallest [concat [legs MSIN {D S}] [legs MSIP {D S}]]] + 0.32 + $clear}]
-        set ytop [channel $ygate $pitch [list g$side,SIGN/$side]]
+        set ytop [channel $ygate $tight [list g$side,SIGN/$side]]
         foreach name {MSIN MSIP} start [list $column(S) $column(V)] {
             set items {}
             foreach item [legs $name {D S}] {
@@ -807,16 +807,16 @@ proc spare {s side ybottom} {
     return [expr {$head + 0.8}]
 }
 
-# stack the driver slots of both sides from below the array
+# stack the driver slots of both sides from the foot of the array
 puts "core: drawing the gate drivers"
-set ydrivers [expr {$array(bottom) - 3.0}]
+set ydrivers [expr {$array(bottom) - 0.5}]
 set y $ydrivers
 set below {}
 foreach P $stack(P) N $stack(N) {
     # lift a slot whose line track would meet the trim tracks' ends in the bus
-    set yline [expr {$y + 0.5 + 3 * $pitch}]
+    set yline [expr {$y + 0.5 + 3 * $tight}]
     if {$P ne "-" && $yline > $array(first) - 0.6 && $yline < $array(last) + 0.6} {
-        set y [expr {$array(last) + 0.6 - 0.5 - 3 * $pitch}]
+        set y [expr {$array(last) + 0.6 - 0.5 - 3 * $tight}]
     }
     if {$P eq "-"} {
         set top [expr {max([spare -1 P $y], [spare 1 N $y])}]
@@ -837,7 +837,7 @@ foreach P $stack(P) N $stack(N) {
             }
         }
         set top [expr {max([slot -1 P $P $y $hang], [slot 1 N $N $y $hang])}]
-        lappend below [list [expr {$column(R) - 0.2 + $kw}] [expr {$y + 1.7 + 2 * $pitch + $kl}]]
+        lappend below [list [expr {$column(R) - 0.2 + $kw}] [expr {$y + 1.7 + 2 * $tight + $kl}]]
         lappend below [list [expr {[hold_x $P] + $hw + 0.4}] [expr {$y + 1.7 + $hl}]]
     }
     set y $top
@@ -859,8 +859,7 @@ puts "core: drivers [q [expr {$column(out) - $column(bus)}]] x [q [expr {$driver
 # place the reference filter's capacitor above the comparator
 lassign $device(CF) - cw cl
 set xcap [expr {-($cw + 0.4) / 2.0}]
-set ycap [expr {$comparator(top) + 0.5 + 1.2}]
-set captop [mim $xcap $ycap $cw $cl]
+set captop [mim $xcap [expr {$comparator(top) + 0.5 + 1.2}] $cw $cl]
 
 # Run the supplies on metal4 straps above everything: VREFF lowest, then VSS and VDD.
 # Each ring's top band rises to its strap on metal3.
@@ -893,7 +892,7 @@ set port(VDD) [list metal4 -1.0 [expr {$ystrap(VDD) - 0.3}] 1.0 [expr {$ystrap(V
 set port(VSS) [list metal4 [expr {-$xright + 0.2}] [expr {$ystrap(VSS) - 0.3}] [expr {-$xright + 1.2}] [expr {$ystrap(VSS) + 0.3}]]
 
 # join the capacitor: top plate up to VREFF, bottom plate by a metal3 arm to VSS
-rect metal4 [expr {-1.0}] [expr {$captop - 1.0}] 1.0 $ystrap(VREFF)
+rect metal4 -1.0 [expr {$captop - 1.0}] 1.0 $ystrap(VREFF)
 rect metal3 $xcap [expr {$captop - 0.6}] [expr {$xcap + 0.6}] [expr {$ystrap(VSS) + 0.3}]
 via3 [expr {$xcap + 0.3}] $ystrap(VSS)
 
@@ -904,7 +903,7 @@ foreach net $inputs {
         tap $net $column($net/$side) $y
         lappend extra($net/$side) $y
     }
-    set y [expr {$y + 0.5}]
+    set y [expr {$y + 0.45}]
 }
 
 # draw the metal2 tracks out to their spines and columns, the metal3 spines and the metal1 columns
