@@ -564,11 +564,13 @@ proc outwards {s d y dir items sd gate} {
     return [expr {$d - $gap}]
 }
 
-# Hand-draw a MIM capacitor with its bottom plate's tab below, top plate on metal4
-# The plate starts 0.4 um above ybottom, so that a via at ybottom reaches the tab.
-proc mim {x ybottom w l} {
+# Hand-draw a MIM capacitor with its bottom plate's tab below, reaching over to xtab, and its
+# top plate on metal4. The plate starts 0.4 um above ybottom, so that a via at ybottom reaches the tab.
+proc mim {x ybottom w l {xtab ""}} {
     set y [expr {$ybottom + 0.4}]
-    rect metal3 $x [expr {$y - 0.8}] [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
+    if {$xtab eq ""} { set xtab [expr {$x + 0.3}] }
+    rect metal3 $x $y [expr {$x + $w + 0.4}] [expr {$y + $l + 0.4}]
+    rect metal3 [expr {min($x, $xtab - 0.3)}] [expr {$y - 0.8}] [expr {max($x + $w + 0.4, $xtab + 0.3)}] $y
     rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
     rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
     rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
@@ -631,24 +633,24 @@ foreach tag [concat $stack(P) $stack(N)] {
 set wide(S) [expr {max($wide(S), [extent [legs MSIN {D S}]])}]
 set wide(V) [expr {max($wide(V), [extent [legs MSIP {D S}]])}]
 set lines [expr {[llength $order] - 1}]
-set column(bus) [expr {abs($edge(left)) + 0.5 + 0.6}]
-set column(R) [expr {$column(bus) + 0.5 * $lines + 1.0}]
-set column(S) [expr {$column(R) + $wide(R) + 1.2 + 2.2}]
-set column(V) [expr {$column(S) + $wide(S) + 1.2 + 2.2}]
-set column(in) [expr {$column(V) + $wide(V) + 1.2 + 1.5}]
+set column(bus) [expr {abs($edge(left)) + 0.75}]
+set column(R) [expr {$column(bus) + 0.45 * ($lines - 1) + 1.2}]
+set column(S) [expr {$column(R) + $wide(R) + 1.2 + 1.7}]
+set column(V) [expr {$column(S) + $wide(S) + 1.2 + 1.7}]
+set column(in) [expr {$column(V) + $wide(V) + 1.2 + 0.7}]
 set inputs {MAG4 MAG3 MAG2 MAG1 MAG0 HALF SIGN SIGNB}
-set column(out) [expr {$column(in) + 0.5 * [llength $inputs]}]
+set column(out) [expr {$column(in) + 0.45 * [llength $inputs]}]
 foreach s {-1 1} side {P N} {
     set i 0
     foreach tag $stack($side) {
         if {$tag eq "-"} { continue }
         set line [lindex $device(M${tag}TP) 3 0]
-        set column($line) [expr {$s * ($column(bus) + 0.25 + 0.5 * $i)}]
+        set column($line) [expr {$s * ($column(bus) + 0.25 + 0.45 * $i)}]
         incr i
     }
     set i 0
     foreach net $inputs {
-        set column($net/$side) [expr {$s * ($column(in) + 0.25 + 0.5 * $i)}]
+        set column($net/$side) [expr {$s * ($column(in) + 0.25 + 0.45 * $i)}]
         incr i
     }
 }
@@ -711,35 +713,39 @@ proc slot {s side tag ybottom hang} {
     tap ${tag}_OFF $jumper $track(g$tag,${tag}_OFF)
     stub $jumper [expr {$track($view,${tag}_OFF) - 0.2}] [expr {$track(g$tag,${tag}_OFF) + 0.2}]
 
-    # Hang the top slot's capacitors below their tabs: the kick capacitor inwards of the bus, over
-    # the free ground above the array, the hold capacitor outside every other slot's.
+    # Hang the top slot's kick capacitor below its tab inwards of the bus, over the free ground
+    # above the array, and its hold capacitor outside every other slot's if that fits.
     lassign $device(C${tag}K) - kw kl
     lassign $device(C${tag}H) - hw hl
     set yon $track($view,${tag}_ON)
     if {$hang} {
         set xk [expr {$column(R) - 1.8 - $kw - 0.4}]
-        set xh [expr {$hold(edge) + 1.2}]
-        set xvss [expr {$column(S) + 0.5}]
         set xon [expr {$xk + $kw - 0.1}]
         set xland [expr {$column(R) - 0.3}]
-        if {$s < 0} {
-            set kplate [drop [expr {-$xk - $kw - 0.4}] $yon $kw $kl [expr {-$xon}]]
-            set hplate [drop [expr {-$xh - $hw - 0.4}] $yrail $hw $hl [expr {-$xvss}]]
-        } else {
-            set kplate [drop $xk $yon $kw $kl $xon]
-            set hplate [drop $xh $yrail $hw $hl $xvss]
-        }
+        set kplate [drop [expr {$s < 0 ? -$xk - $kw - 0.4 : $xk}] $yon $kw $kl [expr {$s * $xon}]]
         via2 [expr {$s * $xon}] $yon
         reach ${tag}_ON [expr {$s * $xon}] $yon
-        via2 [expr {$s * $xvss}] $yrail
-        foreach x [list [expr {$xk + 0.9}] [expr {$xh + 0.9}]] plate [list $kplate $hplate] {
-            rect metal4 [expr {$s * $x - 0.25}] $plate [expr {$s * $x + 0.25}] [expr {$yline + 0.25}]
+        rect metal4 [expr {$s * ($xk + 0.9) - 0.25}] $kplate [expr {$s * ($xk + 0.9) + 0.25}] [expr {$yline + 0.25}]
+
+        # the hold capacitor hangs too where the block is wide enough, else it stands
+        set xh [expr {$hold(edge) + 1.2}]
+        set top [expr {$ytop + 0.5}]
+        if {$xh + $hw + 0.4 <= $column(V) + $wide(V) + 1.7} {
+            set xvss [expr {$column(S) + 0.5}]
+            set hplate [drop [expr {$s < 0 ? -$xh - $hw - 0.4 : $xh}] $yrail $hw $hl [expr {$s * $xvss}]]
+            rect metal4 [expr {$s * ($xh + 0.9) - 0.25}] $hplate [expr {$s * ($xh + 0.9) + 0.25}] [expr {$yline + 0.25}]
+        } else {
+            set xh [hold_x $tag]
+            set xvss [expr {$column(S) + 0.5}]
+            set htop [mim [expr {$s < 0 ? -$xh - $hw - 0.4 : $xh}] $yrail $hw $hl [expr {$s * $xvss}]]
+            set top [expr {max($top, $htop + 1.4)}]
         }
+        via2 [expr {$s * $xvss}] $yrail
         rect metal4 [expr {$s * ($xk + 0.65)}] [expr {$yline - 0.25}] [expr {$s * ($xh + 1.15)}] [expr {$yline + 0.25}]
         via3 [expr {$s * $xland}] $yline
         via2 [expr {$s * $xland}] $yline
         reach $line [expr {$s * $xland}] $yline
-        return [expr {$ytop + 0.5}]
+        return $top
     }
 
     # put the kick capacitor innermost and the hold capacitor beside it over the substrate column
