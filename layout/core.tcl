@@ -869,9 +869,9 @@ set captop [mim $xcap [expr {$comparator(top) + 0.5 + 1.2}] $cw $cl]
 
 # Run the supplies on metal4 straps above everything: VREFF lowest, then VSS and VDD.
 # Each ring's top band rises to its strap on metal3.
-set ystrap(VREFF) [expr {max($captop, $drivers(top)) + 1.0}]
-set ystrap(VSS) [expr {$ystrap(VREFF) + 1.3}]
-set ystrap(VDD) [expr {$ystrap(VSS) + 1.3}]
+set ystrap(VREFF) [expr {max($captop, $drivers(top)) + 0.8}]
+set ystrap(VSS) [expr {$ystrap(VREFF) + 1.2}]
+set ystrap(VDD) [expr {$ystrap(VSS) + 1.2}]
 proc riser {x yband net} {
     global ystrap
     via1 $x $yband
@@ -903,13 +903,13 @@ rect metal3 $xcap [expr {$captop - 0.6}] [expr {$xcap + 0.6}] [expr {$ystrap(VSS
 via3 [expr {$xcap + 0.3}] $ystrap(VSS)
 
 # run the select inputs from side to side on metal2 under the straps
-set y [expr {$drivers(top) + 0.6}]
+set y [expr {$drivers(top) + 0.45}]
 foreach net $inputs {
     foreach side {P N} {
         tap $net $column($net/$side) $y
         lappend extra($net/$side) $y
     }
-    set y [expr {$y + 0.45}]
+    set y [expr {$y + 0.42}]
 }
 
 # draw the metal2 tracks out to their spines and columns, the metal3 spines and the metal1 columns
