@@ -291,9 +291,8 @@ proc half_trim {gates drain half} {
     return $items
 }
 
-
 # Draw a half row at y facing dir, side -1 left of the centre and 1 right. The inner dummy joins
-# the centre tap column on metal1, the outer one the ring; the units wire to the views sd and gate.
+# the centre tap column on metal1, the outer one the ring. The units wire to the views sd and gate.
 proc half_row {side items y dir sd gate} {
     global unit wu lu gap edge
     set dummy [list $lu 1 {VSS VSS} {VSS}]
@@ -314,8 +313,8 @@ proc half_row {side items y dir sd gate} {
         }
         if {$index == 0 || $index == $last} {
             fet $unit $wu $l 1 $x $y $dir {- -} {-} $sd $gate
-            set reach [expr {$index == 0 ? 0.0 : $side * (abs($edge(left)) + 0.25)}]
-            rect metal1 [expr {min($x, $reach)}] $ylow [expr {max($x + $width, $reach)}] $yhigh
+            set xend [expr {$index == 0 ? 0.0 : $side * (abs($edge(left)) + 0.25)}]
+            rect metal1 [expr {min($x, $xend)}] $ylow [expr {max($x + $width, $xend)}] $yhigh
         } else {
             fet $unit $wu $l $nf $x $y $dir $strips $gates $sd $gate
         }
@@ -393,8 +392,7 @@ lappend rows_to_draw [list half_row 1 [half_trim [string map {GP GN} $trim_commo
 
 # stack the trim gate tracks, the lines of the first row's end units nearest it
 set ends [list [concat [lmap net $trim_odd_p {set net t1,$net}] t1,GHN]]
-set middle [lsort -unique $trim_common]
-set middle [lsort -decreasing $middle]
+set middle [lsort -decreasing -unique $trim_common]
 for {set i 0} {$i < [llength $middle]} {incr i} {
     set p [lindex $middle $i]
     set n [string map {GP GN} [lindex $middle end-$i]]
@@ -408,7 +406,6 @@ set array(last) $y
 foreach name [array names track t1,G*] {
     set track(t2,[lindex [split $name ,] 1]) $track($name)
 }
-set array(lines) [expr {($track(t1,GHP) + $track(t1,GHN)) / 2.0}]
 
 # lay the second trim row, P N, gates down
 set y [expr {$y + 0.275 + $clear + $wu}]
@@ -447,14 +444,14 @@ ring n [expr {$edge(left)}] [expr {$array(bottom) + 0.5}] [expr {$edge(right)}] 
 band n -0.25 [expr {$array(bottom) + 0.5}] 0.25 $array(top)
 puts "core: array [q [expr {$edge(right) - $edge(left) + 1}]] x [q [expr {$array(top) + 0.5 - $array(bottom)}]] um"
 
-# split a device of the netlist, or one of its parts, into legs of at most widest um
+# split a device of the netlist, or one of its parts, into legs of at most longest um
 # Each leg is {model w l nf strips gates}, its strips naming D and S left to right.
-proc legs {name strips {parts 1} {widest 2.0}} {
+proc legs {name strips {parts 1} {longest 2.0}} {
     global device
     lassign $device($name) model w l nets
     lassign $nets drain gate source
     set w [expr {$w / $parts}]
-    set count [expr {int(ceil($w / $widest - 1e-9))}]
+    set count [expr {int(ceil($w / $longest - 1e-9))}]
     set result {}
     for {set i 0} {$i < $count} {incr i} {
         lappend result [list $model [expr {$w / $count}] $l 1 [string map [list D $drain S $source] $strips] [list $gate]]
