@@ -106,7 +106,7 @@ DNB to DNF, six stages, so the hand-over switches open before TAP and REFN close
 the TAP, REFN and hand-over switches and of the SEED string's top switch come from inverters powered
 by RAIL, so they sit well above each source while open, also while VDD is low.} 40 -1110 0 0 0.25 0.25 {}
 T {TAP to INP} 40 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -860 0 0 {name=M1 L=0.15 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -860 0 0 {name=M1 L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -114,8 +114,8 @@ C {lab_pin.sym} 120 -890 0 1 {name=l41 lab=TAP}
 C {lab_pin.sym} 80 -860 0 0 {name=l42 lab=DNF}
 C {lab_pin.sym} 120 -830 0 1 {name=l43 lab=INP}
 C {lab_pin.sym} 120 -860 0 1 {name=l44 lab=VSS}
-T {lvt, wide so that INP settles on TAP before each decision at ss} 210 -865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -740 0 0 {name=M2 L=0.35 W=16 nf=4 mult=1
+T {lvt, 32 um so that INP on its 1 pF hold capacitor follows TAP within about 0.35 ns at ss} 210 -865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -740 0 0 {name=M2 L=0.35 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 120 -710 0 1 {name=l47 lab=INP}
 C {lab_pin.sym} 120 -740 0 1 {name=l48 lab=TAP}
 T {lvt, carries the upper TAP range at ss; well on TAP, never on VDD; held open with its gate at RAIL,\nabout 0.9 V above TAP, since at its own source it would leak about 1 uA into TAP at ff and 100 C} 210 -745 0 0 0.2 0.2 {}
 T {VREF to INP} 40 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -500 0 0 {name=M3 L=0.15 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -500 0 0 {name=M3 L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 80 -500 0 0 {name=l50 lab=VON}
 C {lab_pin.sym} 120 -470 0 1 {name=l51 lab=INP}
 C {lab_pin.sym} 120 -500 0 1 {name=l52 lab=VSS}
 T {same as the TAP switch} 210 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -380 0 0 {name=M4 L=0.35 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -380 0 0 {name=M4 L=0.35 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 120 -350 0 1 {name=l55 lab=INP}
 C {lab_pin.sym} 120 -380 0 1 {name=l56 lab=VREF}
 T {same, well on VREF} 210 -385 0 0 0.2 0.2 {}
 T {REFN to INN} 1040 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -860 0 0 {name=M5 L=0.15 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -860 0 0 {name=M5 L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1080 -860 0 0 {name=l58 lab=DNF}
 C {lab_pin.sym} 1120 -830 0 1 {name=l59 lab=INN}
 C {lab_pin.sym} 1120 -860 0 1 {name=l60 lab=VSS}
 T {copy of M1} 1210 -865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -740 0 0 {name=M6 L=0.35 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -740 0 0 {name=M6 L=0.35 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1120 -710 0 1 {name=l63 lab=INN}
 C {lab_pin.sym} 1120 -740 0 1 {name=l64 lab=REFN}
 T {copy of M2 on the same gate node, well on REFN} 1210 -745 0 0 0.2 0.2 {}
 T {VREF to INN} 1040 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -500 0 0 {name=M7 L=0.15 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -500 0 0 {name=M7 L=0.15 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1080 -500 0 0 {name=l66 lab=VON}
 C {lab_pin.sym} 1120 -470 0 1 {name=l67 lab=INN}
 C {lab_pin.sym} 1120 -500 0 1 {name=l68 lab=VSS}
 T {copy of M3} 1210 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M8 L=0.35 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M8 L=0.35 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -225,7 +225,7 @@ mult=1}
 C {lab_pin.sym} 2060 -560 0 1 {name=l82 lab=refn3}
 C {lab_pin.sym} 2060 -500 0 0 {name=l83 lab=REFN}
 C {lab_pin.sym} 2040 -530 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -380 0 0 {name=C1 model=cap_mim_m3_1 W=29.9 L=29.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -380 0 0 {name=C1 model=cap_mim_m3_1 W=38.1 L=38.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -410 0 1 {name=l85 lab=REFN}
 C {lab_pin.sym} 2060 -350 0 1 {name=l86 lab=VSS}
 T {copy of the divider's upper MIM} 2170 -385 0 0 0.2 0.2 {}
@@ -234,13 +234,27 @@ C {lab_pin.sym} 2060 -270 0 1 {name=l87 lab=REFN}
 C {lab_pin.sym} 2060 -210 0 1 {name=l88 lab=VSS}
 T {copy of the lower MIM; resize both with the divider} 2170 -245 0 0 0.2 0.2 {}
 T {Reference reservoir} 2900 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -840 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -840 0 0 {name=C3 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2960 -870 0 1 {name=l89 lab=VREF}
 C {lab_pin.sym} 2960 -810 0 1 {name=l90 lab=VSS}
-T {holds VREF still under both inputs' kickback in calibration} 3070 -845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -640 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {holds VREF still under both inputs' kickback in calibration; C3 and C4 match TAP's C1 and C2 within 1 %} 3070 -845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 -640 0 0 {name=C4 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2960 -670 0 1 {name=l91 lab=VREF}
 C {lab_pin.sym} 2960 -610 0 1 {name=l92 lab=VSS}
+T {Hold capacitors} 3700 -960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 -840 0 0 {name=C6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3760 -870 0 1 {name=l1139 lab=INP}
+C {lab_pin.sym} 3760 -810 0 1 {name=l1140 lab=VSS}
+T {1 pF: takes the pair's kick inside the switches} 3870 -845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 -640 0 0 {name=C7 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3760 -670 0 1 {name=l1141 lab=INN}
+C {lab_pin.sym} 3760 -610 0 1 {name=l1142 lab=VSS}
+T {copy of C6} 3870 -645 0 0 0.2 0.2 {}
+T {Without them the evaluation kick, about 80 mV behind the switches at ss, passes through the VREF
+switches in calibration and through the TAP and REFN switches in normal operation, and the two pairs'
+mismatch leaves the calibrated zero up to 7 mV from the normal-mode trip point. 1 pF against the pair's
+input capacitance (about 0.2 pF with 52 units of 0.42 x 1 um a side) brings that within about 0.5 mV at ss.
+A smaller pair needs less; the divider's upper MIM and its REFN copy carry C6 and C7.} 3700 -560 0 0 0.2 0.2 {}
 T {Wire loads} 2900 -500 0 0 0.3 0.3 {}
 C {capa.sym} 2960 -400 0 0 {name=Cw_TAP m=1 value=5f}
 C {lab_pin.sym} 2960 -430 0 1 {name=l93 lab=TAP}
@@ -488,7 +502,7 @@ C {lab_pin.sym} 2480 -1490 0 1 {name=l1105 lab=SEED}
 C {lab_pin.sym} 2440 -1460 0 0 {name=l1106 lab=HO}
 C {lab_pin.sym} 2480 -1430 0 1 {name=l1107 lab=INP}
 C {lab_pin.sym} 2480 -1460 0 1 {name=l1108 lab=VSS}
-T {copy of M3: SEED to INP in the hand-over} 2570 -1465 0 0 0.2 0.2 {}
+T {SEED to INP in the hand-over; half of M3, since INP has six clocks to follow SEED} 2570 -1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -1340 0 0 {name=M44 L=0.35 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -517,7 +531,7 @@ C {lab_pin.sym} 2480 -1050 0 1 {name=l1119 lab=VREF}
 C {lab_pin.sym} 2480 -1080 0 1 {name=l1120 lab=RAIL}
 T {copy of M44 on the same gate node, well on RAIL like M44} 2570 -1085 0 0 0.2 0.2 {}
 T {SEED: RAIL/2 from its own string while DONE is low} 3300 -1560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3340 -1460 0 0 {name=M37 L=0.15 W=40 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3340 -1460 0 0 {name=M37 L=0.15 W=160 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -525,9 +539,9 @@ C {lab_pin.sym} 3360 -1490 0 1 {name=l1121 lab=RAIL}
 C {lab_pin.sym} 3320 -1460 0 0 {name=l1122 lab=TOPG}
 C {lab_pin.sym} 3360 -1430 0 1 {name=l1123 lab=stop}
 C {lab_pin.sym} 3360 -1460 0 1 {name=l1124 lab=RAIL}
-T {top switch, on until DONE: about 0.1 kOhm, about 1 % of the upper leg, SEED 4.5 to 5.5 mV below RAIL/2 at DC (tt, ss, ff; rail 1.62 to 1.98 V), which INP carries onto TAP scaled by 0.06; after DONE the string is off and SEED sits at VSS} 3450 -1465 0 0 0.2 0.2 {}
+T {top switch, on until DONE: about 20 Ohm, about 1 % of the upper leg, so SEED sits about 5 mV below RAIL/2 at DC (4.7 to 6.1 mV at tt, ss and ff, rail 1.62 to 1.98 V); after DONE the string is off and SEED sits at VSS} 3450 -1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 -1350 0 0 {name=R5
-W=2
+W=8
 L=25
 model=res_high_po
 spiceprefix=X
@@ -535,9 +549,9 @@ mult=1}
 C {lab_pin.sym} 3360 -1380 0 1 {name=l1125 lab=stop}
 C {lab_pin.sym} 3360 -1320 0 0 {name=l1126 lab=seed1}
 C {lab_pin.sym} 3340 -1350 0 0 {name=l1127 lab=VSS}
-T {four equal units of half the divider unit: SEED at RAIL/2 behind 4.2 kOhm, settling in 8 ns on C5} 3470 -1355 0 0 0.2 0.2 {}
+T {four equal units of a quarter of the divider unit's resistance, W 8 um for matching: SEED at RAIL/2 behind about 1.1 kOhm. INP's 1 pF hold capacitor takes about 60 mV off SEED when the hand-over starts with the rail at 1.98 V, and SEED must win it back before DONE, about 14 ns later: with C5 the time constant is about 4 ns. The string draws about 0.45 mA from RAIL, in calibration only} 3470 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 -1240 0 0 {name=R6
-W=2
+W=8
 L=25
 model=res_high_po
 spiceprefix=X
@@ -546,7 +560,7 @@ C {lab_pin.sym} 3360 -1270 0 1 {name=l1128 lab=seed1}
 C {lab_pin.sym} 3360 -1210 0 0 {name=l1129 lab=SEED}
 C {lab_pin.sym} 3340 -1240 0 0 {name=l1130 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3360 -1130 0 0 {name=R7
-W=2
+W=8
 L=25
 model=res_high_po
 spiceprefix=X
@@ -555,7 +569,7 @@ C {lab_pin.sym} 3360 -1160 0 1 {name=l1131 lab=SEED}
 C {lab_pin.sym} 3360 -1100 0 0 {name=l1132 lab=seed2}
 C {lab_pin.sym} 3340 -1130 0 0 {name=l1133 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3360 -1020 0 0 {name=R8
-W=2
+W=8
 L=25
 model=res_high_po
 spiceprefix=X
