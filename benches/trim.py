@@ -1,4 +1,4 @@
-"""Trip point of every trim code, core and output latch."""
+"""Trip point of every trim code, read through the calibration path."""
 
 import sys
 import time
@@ -10,11 +10,16 @@ import measure
 from spice import Spice, SpiceError, signoff_environment
 
 COMMON_MODE_V = 0.85
+RAIL_V = 1.8
 PERIOD_S = 2.5e-9
 CLOCK_DELAY_S = 0.2e-9
 READ_AFTER_EDGE_S = 1.15e-9
 FLAG_AFTER_EDGE_S = 2.2e-9
-SETTLING_CYCLES = 3
+# the search drops three decisions after a code change; one more lets VREF's own kick level,
+# behind 1 kOhm and both hold capacitors, follow the code
+SETTLING_CYCLES = 4
+# VREF and both inputs come to their kick level from the operating point
+WARM_UP_CYCLES = 20
 HORIZON = "100u"
 RESOLUTION_V = 0.05e-3
 FIRST_BRACKET_V = 100e-3
@@ -27,8 +32,9 @@ DECK = Path(__file__).with_name("trim.sp")
 class TrimBench:
     """Bisection of the trip point in one running transient, one decision a cycle.
 
-    Codes and input are changed with alter late in each reset phase, so the
-    core keeps the periodic state of normal operation.
+    Both inputs sit on VREF through the mux's calibration switches, and the input is a pair of
+    sources in series with the core's pins. Codes and input are changed with alter late in each reset phase,
+    so the core keeps the periodic state that the search sees.
     """
 
     def __init__(self, spice, vdd):
@@ -37,10 +43,13 @@ class TrimBench:
         self.cycle = 0
         self.undecided = 0
 
-    def step(self):
+    def step(self, check=True):
         """Run one decision, read the core at the end of evaluation and FLAG in the next reset phase."""
         edge = CLOCK_DELAY_S + self.cycle * PERIOD_S
         self.cycle += 1
+        if not check:
+            self.spice.run_until(edge + FLAG_AFTER_EDGE_S, "20p", HORIZON)
+            return None
         self.spice.run_until(edge + READ_AFTER_EDGE_S, "20p", HORIZON)
         outp, outn = self.spice.last("v(outp)"), self.spice.last("v(outn)")
         if outp == outn or max(outp, outn) > self.vdd / 2 and min(outp, outn) > self.vdd / 2:
@@ -72,13 +81,15 @@ class TrimBench:
 
     def decide(self, differential):
         """True where the comparator reads INP above INN, so FLAG stays low."""
-        self.spice.command(f"alter vinp dc = {COMMON_MODE_V + differential / 2:.9f}")
-        self.spice.command(f"alter vinn dc = {COMMON_MODE_V - differential / 2:.9f}")
+        self.spice.command(f"alter vinp dc = {differential / 2:.9f}")
+        self.spice.command(f"alter vinn dc = {-differential / 2:.9f}")
         return self.step()
 
     def sweep(self):
         """Trip points of codes -31 to +31, each bisection started from the last trip point."""
         trips = []
+        for _ in range(WARM_UP_CYCLES):
+            self.step(check=False)
         for code in range(-31, 32):
             self.set_code(code)
             if not trips:
@@ -115,7 +126,7 @@ def main():
         return 1
     deck = folder / "trim.sp"
     deck.write_text(DECK.read_text().format(header=header, netlist=netlist, vdd=vdd, common=COMMON_MODE_V,
-                                delay=CLOCK_DELAY_S * 1e9, period=PERIOD_S * 1e9))
+                                            rail=RAIL_V, delay=CLOCK_DELAY_S * 1e9, period=PERIOD_S * 1e9))
 
     started = time.process_time()
     try:
@@ -136,6 +147,9 @@ def main():
     print(f"max_step_mv = {step * 1e3:.3f}")
     print(f"nonmonotonic_steps = {wrong}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"trip_code_m31_mv = {trips[0] * 1e3:.3f}")
+    print(f"trip_code_0_mv = {trips[31] * 1e3:.3f}")
+    print(f"trip_code_p31_mv = {trips[-1] * 1e3:.3f}")
     print(f"half_lsb = {min(half, key=lambda shift: -abs(shift - 0.5)):.3f}")
     print("ngspice_runs = 1")
     print(f"restarts = {spice.restarts}")

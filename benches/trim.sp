@@ -1,21 +1,37 @@
-foyer-trip trim, trip point of every code
+foyer-trip trim, trip point of every code through the calibration path
 
 .include {header}
 .include {netlist}
 
 * the bench fills in the braces before it loads the deck
 
-* dut
-xcore INP INN CLKC VREF SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF OUTP OUTN VDD VSS core
+* divider and mux in calibration, CAL high and DONE low, as the search leaves them
+xdiv RAIL TAP VSS divider
+xmux TAP VREF CAL INP INN VDD VSS DONE RAIL input_mux
+xbcal cal_src VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
+xbdone done_src VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
+vcal cal_src 0 {vdd}
+vdone done_src 0 0
+
+* comparator core and latch behind the differential input
+* Half of the input sits in series with each pin, between the mux and the core, so both inputs keep
+* their calibration switches and hold capacitors and their common mode stays on VREF.
+vinp INPC INP 0
+vinn INNC INN 0
+xcore INPC INNC CLKC VREF SIGN MAG4 MAG3 MAG2 MAG1 MAG0 HALF OUTP OUTN VDD VSS core
 xout OUTP OUTN FLAG VDD VSS output_latch
 
 * supplies
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* reference
+* reference from a 1 kOhm source, as in use
 vref vref_src 0 {common}
 rref vref_src VREF 1k
+
+* rail, nominal
+vrail rail_src 0 {rail}
+rrail rail_src RAIL 10
 
 * code through kit buffers, as the logic drives it
 vsign sign_src 0 0
@@ -37,13 +53,6 @@ xbhalf half_src VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
 vclk clk_src 0 pulse(0 {vdd} {delay}n 100p 100p 1.15n {period}n)
 rclk clk_src CLK 50
 xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
-
-* input
-* a low source impedance lets the input settle within one reset phase
-vinp inp_src 0 {common}
-vinn inn_src 0 {common}
-rinp inp_src INP 100
-rinn inn_src INN 100
 
 * load
 cflag FLAG 0 20f

@@ -214,10 +214,10 @@ class FakeSpice:
     def run_until(self, moment, step, horizon):
         assert not self.moments or moment > self.moments[-1]
         self.moments.append(moment)
-        magnitude = sum(1 << bit for bit in range(5) if self.sources[f"vmag{bit}"] > 0.9)
+        magnitude = sum(1 << bit for bit in range(5) if self.sources.get(f"vmag{bit}", 0) > 0.9)
         if self.sources.get("vhalf", 0) > 0.9:
             magnitude -= 0.5 * self.half_way
-        code = -magnitude if self.sources["vsign"] > 0.9 else magnitude
+        code = -magnitude if self.sources.get("vsign", 0) > 0.9 else magnitude
         trip = self.offset - code * self.lsb
         if code == self.bad_code:
             trip += 3 * self.lsb
