@@ -31,7 +31,7 @@ build/cal_search_cosim.vvp: benches/cal_search_cosim.sv rtl/cal_search.sv
 
 build/offset_cosim.vvp: benches/offset_cosim.sv rtl/cal_search.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -s $(basename $(notdir $@)) -o $@ $^
+	iverilog -g2012 -Wall -s $(basename $(notdir $@)) -Poffset_cosim.FOLLOW=4 -o $@ $^
 
 # the same sequencer without the pre-trim read-out, releasing reset about 150 ns after VDD
 build/startup_cosim.vvp: benches/offset_cosim.sv rtl/cal_search.sv

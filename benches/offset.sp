@@ -31,6 +31,8 @@ rref vref_src VREF 1k
 
 * rail from the search code, 0.2 mV a step, 0.1 mV at TAP, and at 1.98 V from the operating point through
 * calibration, the level at which the startup bench reads the worst trip point after DONE
+* The sequencer holds the first code for four clocks after DONE, so TAP and INP have followed the
+* 0.28 V step and taken the hand-over's charge before the search reads them.
 brail rail_src 0 v = v(ph0) + v(ph1) > 0.5 ? 1.7 + 0.2m * (512*v(r9) + 256*v(r8) + 128*v(r7) + 64*v(r6) + 32*v(r5)
 + + 16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0) - 512) : 1.98
 rrail rail_src RAIL 10
@@ -50,9 +52,9 @@ set wr_singlescale
 set wr_vecnames
 save v(VDD) v(RAIL) v(FLAG) v(DONE) v(ph0) v(ph1) v(xana.CLKC) v(xana.INP) v(xana.INN)
 
-* run the calibration and both searches after it
+* run the calibration, the four clocks after DONE and both searches
 * a 20 ps step gave the same trip points as 5 ps within 0.07 mV at tt, in a third of the time (trapezoidal rule)
-tran 20p 245n
+tran 20p 255n
 wrdata offset.txt v(VDD) v(RAIL) v(FLAG) v(DONE) v(ph0) v(ph1) v(xana.CLKC) v(xana.INP) v(xana.INN)
 .endc
 .end

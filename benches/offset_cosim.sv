@@ -4,7 +4,8 @@
 
 module offset_cosim #(
     parameter int SETTLE = 8,   // cycles in reset before calibration starts
-    parameter bit PRETRIM = 1   // read the pre-trim trip point through the stub after the residual
+    parameter bit PRETRIM = 1,  // read the pre-trim trip point through the stub after the residual
+    parameter int FOLLOW = 0    // cycles the rail holds its first code after DONE before the search starts
 ) (
     // the first element of a bridge vector is its top bit
     input  logic [1:0]  in,   // {clk, flag}
@@ -16,7 +17,7 @@ module offset_cosim #(
 
     // The slice starts in reset and calibrates once, as in use. The pre-trim trip point is read
     // afterwards through the stub, so no second reset disturbs TAP before the residual is read.
-    typedef enum logic [2:0] {WAIT, CALIBRATE, POST, PRE, IDLE} state_t;
+    typedef enum logic [2:0] {WAIT, CALIBRATE, FOLLOWING, POST, PRE, IDLE} state_t;
 
     logic clk, flag;
     assign {clk, flag} = in;
@@ -36,7 +37,8 @@ module offset_cosim #(
     );
 
     // stub: CAL low, DONE high and code zero for the pre-trim trip point, the mux in normal operation
-    wire [1:0] phase = state == PRE ? 2'd1 : state == POST ? 2'd2 : 2'd0;
+    // phase 3 puts the rail on its first code while no search is read
+    wire [1:0] phase = state == PRE ? 2'd1 : state == POST ? 2'd2 : state == FOLLOWING ? 2'd3 : 2'd0;
     assign out = {phase, rail, stub ? 1'b1 : done, stub ? 1'b0 : half, stub ? 5'd0 : mag, stub ? 1'b0 : sign, stub ? 1'b0 : cal};
 
     initial begin
@@ -84,11 +86,15 @@ module offset_cosim #(
                 count <= 0;
             end
             CALIBRATE: if (done) begin
-                state <= POST;
+                state <= FOLLOW > 0 ? FOLLOWING : POST;
+                count <= 0;
                 start_search;
             end else if (count == LIMIT) begin
                 state <= IDLE;
             end
+            // the rail steps from its calibration level to the first code at DONE, and TAP and
+            // INP take a few clocks to carry the hand-over's charge away before the search reads them
+            FOLLOWING: if (count == FOLLOW - 1) state <= POST;
             POST: begin
                 search_step(finished);
                 if (finished && PRETRIM) begin
