@@ -182,7 +182,7 @@ C {lab_pin.sym} 1120 -350 0 1 {name=l71 lab=INN}
 C {lab_pin.sym} 1120 -380 0 1 {name=l72 lab=VREF}
 T {copy of M4} 1210 -385 0 0 0.2 0.2 {}
 T {INP and INN carry the same switches on the same gate nodes. In calibration (CAL high) both sit on VREF.
-In the hand-over (CAL low, DONE low, four clocks) INP is charged from SEED, a copy of RAIL/2 with a reservoir
+In the hand-over (CAL low, DONE low, six clocks) INP is charged from SEED, a copy of RAIL/2 with a reservoir
 like VREF's, while INN stays on VREF through the same switches, so that INP brings TAP's own level when it joins TAP and TAP does not take the charge of
 INP's node at VREF. In normal operation (DONE high) INP sits on TAP and INN on REFN, a copy of TAP's source
 network, so the kickback that builds up on TAP builds up on REFN alike. While VDD is low only the VREF PMOS
