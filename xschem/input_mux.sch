@@ -539,20 +539,20 @@ C {lab_pin.sym} 3360 -1490 0 1 {name=l1121 lab=RAIL}
 C {lab_pin.sym} 3320 -1460 0 0 {name=l1122 lab=TOPG}
 C {lab_pin.sym} 3360 -1430 0 1 {name=l1123 lab=stop}
 C {lab_pin.sym} 3360 -1460 0 1 {name=l1124 lab=RAIL}
-T {top switch, on until DONE: about 20 Ohm, about 1 % of the upper leg, so SEED sits about 5 mV below RAIL/2 at DC (4.7 to 6.1 mV at tt, ss and ff, rail 1.62 to 1.98 V); after DONE the string is off and SEED sits at VSS} 3450 -1465 0 0 0.2 0.2 {}
+T {top switch, on until DONE: about 20 Ohm, which the upper units make up by being 1 % shorter, so SEED sits within 1.4 mV of RAIL/2 at DC (tt, ss and ff, rail 1.62 to 1.98 V); after DONE the string is off and SEED sits at VSS} 3450 -1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 -1350 0 0 {name=R5
 W=8
-L=25
+L=24.75
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3360 -1380 0 1 {name=l1125 lab=stop}
 C {lab_pin.sym} 3360 -1320 0 0 {name=l1126 lab=seed1}
 C {lab_pin.sym} 3340 -1350 0 0 {name=l1127 lab=VSS}
-T {four equal units of a quarter of the divider unit's resistance, W 8 um for matching: SEED at RAIL/2 behind about 1.1 kOhm. INP's 1 pF hold capacitor takes about 60 mV off SEED when the hand-over starts with the rail at 1.98 V, and SEED must win it back before DONE, about 14 ns later: with C5 the time constant is about 4 ns. The string draws about 0.45 mA from RAIL, in calibration only} 3470 -1355 0 0 0.2 0.2 {}
+T {four units of a quarter of the divider unit's resistance, W 8 um for matching: SEED at RAIL/2 behind about 1.1 kOhm. INP's 1 pF hold capacitor takes about 60 mV off SEED when the hand-over starts with the rail at 1.98 V, and SEED must win it back before DONE, about 14 ns later: with C5 the time constant is about 4 ns. The string draws about 0.45 mA from RAIL, in calibration only} 3470 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 -1240 0 0 {name=R6
 W=8
-L=25
+L=24.75
 model=res_high_po
 spiceprefix=X
 mult=1}
