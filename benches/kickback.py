@@ -17,8 +17,10 @@ READ_AFTER_EDGE_S = 1.15e-9
 INPUT_BEFORE_EDGE_S = 50e-12
 RAIL_AFTER_EDGE_S = 1.2e-9
 INPUT_AFTER_EDGE_S = 2.2e-9
-SETTLING_CYCLES = 40
-WARM_UP_CYCLES = 4
+# TAP and REFN sit behind 34 kOhm and about 5.5 pF each (a time constant of about 75 cycles), and
+# their kick levels follow the operating point and each code change on that scale
+SETTLING_CYCLES = 100
+WARM_UP_CYCLES = 100
 HORIZON = "100u"
 RESOLUTION_V = 0.05e-3
 BRACKET_V = 1.0e-3
