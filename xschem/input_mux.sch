@@ -253,8 +253,10 @@ T {copy of C6} 3870 -645 0 0 0.2 0.2 {}
 T {Without them the evaluation kick, about 80 mV behind the switches at ss, passes through the VREF
 switches in calibration and through the TAP and REFN switches in normal operation, and the two pairs'
 mismatch leaves the calibrated zero up to 7 mV from the normal-mode trip point. 1 pF against the pair's
-input capacitance (about 0.2 pF with 52 units of 0.42 x 1 um a side) brings that within about 0.5 mV at ss.
-A smaller pair needs less; the divider's upper MIM and its REFN copy carry C6 and C7.} 3700 -560 0 0 0.2 0.2 {}
+input capacitance (about 0.2 pF with 52 units of 0.42 x 1 um a side) brings that within 1.5 mV at ss on four
+mismatch samples. The 32 um switches pass more of the kick to the sources than 16 um ones did (within 0.9 mV),
+so a smaller gap needs a larger C6 and C7 with switches widened in step. A smaller pair kicks less; the
+divider's upper MIM and its REFN copy carry C6 and C7.} 3700 -560 0 0 0.2 0.2 {}
 T {Wire loads} 2900 -500 0 0 0.3 0.3 {}
 C {capa.sym} 2960 -400 0 0 {name=Cw_TAP m=1 value=5f}
 C {lab_pin.sym} 2960 -430 0 1 {name=l93 lab=TAP}
