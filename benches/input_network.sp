@@ -58,7 +58,7 @@ vdone DONE 0 {vdd}
 * clock through the core's kit clock buffer
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * output latch load
 xset_high OUTP_HIGH QB_HIGH VSS VSS VDD VDD Q_HIGH sky130_fd_sc_hd__nor2_1

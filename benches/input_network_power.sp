@@ -49,7 +49,7 @@ xbdone done_src VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 * clock through the core's kit clock buffer, from 10 ns as in the slice
 vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * output latch load
 xset_a OUTP_A QB_A VSS VSS VDD VDD Q_A sky130_fd_sc_hd__nor2_1

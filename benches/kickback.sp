@@ -13,7 +13,7 @@ vrst RST_N 0 {vdd}
 * the same core and latch driven by a low impedance
 xcore INP INN CLKC VREF2 SIGN MAG4 MAG3 MAG2 MAG1 MAG0 VSS OUTP OUTN VDD VSS core
 xout OUTP OUTN FLAG2 VDD VSS output_latch
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 xbsign SIGN_SRC VSS VSS VDD VDD SIGN sky130_fd_sc_hd__buf_2
 xbmag4 MAG4_SRC VSS VSS VDD VDD MAG4 sky130_fd_sc_hd__buf_2
 xbmag3 MAG3_SRC VSS VSS VDD VDD MAG3 sky130_fd_sc_hd__buf_2

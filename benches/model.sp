@@ -20,7 +20,7 @@ rref vref_src VREF 1k
 * clock through the slice's core clock buffer
 vclk clk_src 0 pulse(0 {vdd} {delay}n 100p 100p 1.15n {period}n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * input, one overdrive a cycle with alternating sign, changed in the middle of the reset phase
 vinp inp_src 0 pwl({inp})

@@ -52,7 +52,7 @@ xbhalf half_src VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
 * clock through the slice's core clock buffer
 vclk clk_src 0 pulse(0 {vdd} {delay}n 100p 100p 1.15n {period}n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * load
 cflag FLAG 0 20f

@@ -35,7 +35,7 @@ xbdone done_src VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 * clock through the core's kit clock buffer
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
 rclk clk_src CLK 50
-xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_4
+xckc CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * loads
 cflag_step FLAG_STEP 0 20f

@@ -131,19 +131,19 @@ def comparator(path):
 
     # tail, reset and clock inverter
     sheet.text(-300, -460, "tail and reset", 0.3)
-    sheet.fet("MTAIL", "nfet_01v8", -200, -300, "TAIL", "CLK", "VSS", "VSS", 6, 0.15, "TAIL near 30 mV in evaluation at ss")
-    sheet.fet("MRSTP", "pfet_01v8", 40, -300, "DIP", "CLK", "VDD", "VDD", 2, 0.15, "full reset of DIP at ss, light clock load")
-    sheet.fet("MRSTN", "pfet_01v8", 280, -300, "DIN", "CLK", "VDD", "VDD", 2, 0.15, "full reset of DIN at ss, light clock load")
-    sheet.fet("MCKP", "pfet_01v8", 520, -360, "CLKB", "CLK", "VDD", "VDD", 1.5, 0.15, "local clock inverter, scaled with MLT")
-    sheet.fet("MCKN", "nfet_01v8", 520, -220, "CLKB", "CLK", "VSS", "VSS", 1.1, 0.15, "fast fall: CLKB starts the latch")
+    sheet.fet("MTAIL", "nfet_01v8", -200, -300, "TAIL", "CLK", "VSS", "VSS", 4, 0.15, "FLAG at ss 30 ps sooner than at 6 um, on the extracted core")
+    sheet.fet("MRSTP", "pfet_01v8", 40, -300, "DIP", "CLK", "VDD", "VDD", 3, 0.15, "full reset of the drawn DIP at ss")
+    sheet.fet("MRSTN", "pfet_01v8", 280, -300, "DIN", "CLK", "VDD", "VDD", 3, 0.15, "full reset of the drawn DIN at ss")
+    sheet.fet("MCKP", "pfet_01v8", 520, -360, "CLKB", "CLK", "VDD", "VDD", 2, 0.15, "local clock inverter, scaled with MLT")
+    sheet.fet("MCKN", "nfet_01v8", 520, -220, "CLKB", "CLK", "VSS", "VSS", 1.5, 0.15, "fast fall: CLKB starts the latch")
 
     # latch
     sheet.text(800, -460, "latch", 0.3)
-    sheet.fet("MLT", "pfet_01v8", 900, -360, "LT", "CLKB", "VDD", "VDD", 6, 0.15, "latch tail, feeds both sides, about one latch PMOS")
-    sheet.fet("MLPP", "pfet_01v8", 800, -180, "OUTP", "OUTN", "LT", "VDD", 5.4, 0.2, "area for about 5.6 mV of offset at ss, L 0.2 keeps OUTP light")
-    sheet.fet("MLPN", "pfet_01v8", 1040, -180, "OUTN", "OUTP", "LT", "VDD", 5.4, 0.2, "area for about 5.6 mV of offset at ss, L 0.2 keeps OUTN light")
-    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 2, 0.15, "pulls the losing side down, resolves 1 mV at ss")
-    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 2, 0.15, "pulls the losing side down, resolves 1 mV at ss")
+    sheet.fet("MLT", "pfet_01v8", 900, -360, "LT", "CLKB", "VDD", "VDD", 8, 0.15, "latch tail, feeds both sides; larger costs power for little speed")
+    sheet.fet("MLPP", "pfet_01v8", 800, -180, "OUTP", "OUTN", "LT", "VDD", 6, 0.15, "L 0.15: at L 0.2 the drawn core takes 1 ns at ss")
+    sheet.fet("MLPN", "pfet_01v8", 1040, -180, "OUTN", "OUTP", "LT", "VDD", 6, 0.15, "L 0.15: at L 0.2 the drawn core takes 1 ns at ss")
+    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
+    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
     sheet.fet("MDP", "nfet_01v8", 1280, -180, "OUTP", "DIP", "VSS", "VSS", 2, 0.3, "holds OUTP low until DIP falls, area for about 3 mV of offset at ss")
     sheet.fet("MDN", "nfet_01v8", 1520, -180, "OUTN", "DIN", "VSS", "VSS", 2, 0.3, "holds OUTN low until DIN falls, area for about 3 mV of offset at ss")
 

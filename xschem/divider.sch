@@ -172,7 +172,7 @@ C {lab_pin.sym} 450 0 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 430 -30 0 0 {name=l51 lab=VSS}
 T {same unit} 560 -35 0 0 0.2 0.2 {}
 T {Bridges} 840 -920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=38.1 L=38.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C1 model=cap_mim_m3_1 W=37.7 L=37.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -810 0 1 {name=l52 lab=TAP}
 C {lab_pin.sym} 900 -750 0 1 {name=l53 lab=RAIL}
 T {lower bridge plus INP's load, hold capacitor included, and string poly} 1010 -785 0 0 0.2 0.2 {}
@@ -182,8 +182,8 @@ C {lab_pin.sym} 900 -530 0 1 {name=l55 lab=VSS}
 T {bulk of TAP capacitance, against kickback} 1010 -565 0 0 0.2 0.2 {}
 T {C1 exceeds C2 by the load that INP puts on TAP (the mux switches, the mux's 1 pF hold capacitor and the
 clocked input pair) plus the string poly, so a rail step lands at RAIL/2 at once. About 1 pF of the
-difference is the hold capacitor and about 0.4 pF the rest, of which the pair's gates are about 0.2 pF with
-52 units of 0.42 x 1 um a side. A smaller pair or hold capacitor needs a smaller C1; each 1 um of its side
-is about 0.15 pF and moves the ratio by about 2.7 %. It was tuned with the extracted core clocking (38.1 um, ratio within 0.7 %
-of one half at tt, ss and ff on the input network bench). The mux's REFN network copies C1 and C2, so
+difference is the hold capacitor and about 0.3 pF the rest, of which the pair's gates are about 0.15 pF with
+60 units of 0.42 x 0.6 um a side. A smaller pair or hold capacitor needs a smaller C1; each 1 um of its side
+is about 0.15 pF and moves the ratio by about 2.7 %. It was tuned with the extracted core clocking (37.7 um; at
+38.1 um the ratio was 0.5 to 1.4 % high on the input network bench at tt, ss and ff). The mux's REFN network copies C1 and C2, so
 resize all four together.} 840 -440 0 0 0.25 0.25 {}

@@ -225,7 +225,7 @@ mult=1}
 C {lab_pin.sym} 2060 -560 0 1 {name=l82 lab=refn3}
 C {lab_pin.sym} 2060 -500 0 0 {name=l83 lab=REFN}
 C {lab_pin.sym} 2040 -530 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -380 0 0 {name=C1 model=cap_mim_m3_1 W=38.1 L=38.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -380 0 0 {name=C1 model=cap_mim_m3_1 W=37.7 L=37.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -410 0 1 {name=l85 lab=REFN}
 C {lab_pin.sym} 2060 -350 0 1 {name=l86 lab=VSS}
 T {copy of the divider's upper MIM} 2170 -385 0 0 0.2 0.2 {}
