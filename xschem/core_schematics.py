@@ -116,10 +116,10 @@ INPUTS = {"INP", "INN", "CLK", "SIGN", "MAG4", "MAG3", "MAG2", "MAG1", "MAG0", "
 OUTPUTS = {"OUTP", "OUTN"}
 
 # unit device and pair size
-# A 0.42 x 0.6 um unit keeps one unit's current sigma near 0.15 LSB at ss. With 60 units a side the
-# LSB is about 1.5 mV at ss and 1.9 mV at ff, between the 1.36 mV that the trim range needs and the
-# 2.2 mV that the largest step allows.
-UNIT_W, UNIT_L, PAIR_UNITS = 0.42, 0.6, 60
+# A 0.42 x 0.6 um unit keeps one unit's current sigma near 0.15 LSB at ss. Read through the mux in
+# calibration, 60 units a side gave an LSB of only 1.14 mV at ss on the drawn core (range 35 mV), and
+# 48 give about 1.49 mV there (range 46 mV) with the largest step at ff within 2.5 mV.
+UNIT_W, UNIT_L, PAIR_UNITS = 0.42, 0.6, 48
 
 
 def comparator(path):
@@ -142,8 +142,8 @@ def comparator(path):
     sheet.fet("MLT", "pfet_01v8", 900, -360, "LT", "CLKB", "VDD", "VDD", 8, 0.15, "latch tail, feeds both sides; larger costs power for little speed")
     sheet.fet("MLPP", "pfet_01v8", 800, -180, "OUTP", "OUTN", "LT", "VDD", 6, 0.15, "L 0.15: at L 0.2 the drawn core takes 1 ns at ss")
     sheet.fet("MLPN", "pfet_01v8", 1040, -180, "OUTN", "OUTP", "LT", "VDD", 6, 0.15, "L 0.15: at L 0.2 the drawn core takes 1 ns at ss")
-    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
-    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 1, 0.15, "pulls the losing side down")
+    sheet.fet("MLNP", "nfet_01v8", 800, -20, "OUTP", "OUTN", "VSS", "VSS", 2, 0.15, "pulls the losing side down; at 1 um the latch hung near 0.9 V at tt")
+    sheet.fet("MLNN", "nfet_01v8", 1040, -20, "OUTN", "OUTP", "VSS", "VSS", 2, 0.15, "pulls the losing side down; at 1 um the latch hung near 0.9 V at tt")
     sheet.fet("MDP", "nfet_01v8", 1280, -180, "OUTP", "DIP", "VSS", "VSS", 2, 0.3, "holds OUTP low until DIP falls, area for about 3 mV of offset at ss")
     sheet.fet("MDN", "nfet_01v8", 1520, -180, "OUTN", "DIN", "VSS", "VSS", 2, 0.3, "holds OUTN low until DIN falls, area for about 3 mV of offset at ss")
 
@@ -162,7 +162,7 @@ def comparator(path):
 # gate drivers and trim reference
 SWITCH_W, PULL_W, LOGIC_W = 1.6, 0.105, 0.42
 COMPENSATION_AREA, HOLD_AREA = 3.9, 2.9
-HALF_L = 1.0
+HALF_L = 0.9
 FILTER_R_W, FILTER_R_L, FILTER_C = 1.41, 1, 11
 
 
@@ -237,9 +237,9 @@ def trim_array(path):
         y += 500
     sheet.text(-300, y - 60, "half-LSB branches", 0.3)
     sheet.fet("MHP", "nfet_01v8_lvt", -200, y + 100, "DIP", "GHP", "TAIL", "VSS", "wu", "lh",
-              "unit width, L for half a step at ss")
+              "unit width; L 1.0 gave 0.29 LSB and L 0.8 gave 0.77 LSB at ss")
     sheet.fet("MHN", "nfet_01v8_lvt", -200, y + 300, "DIN", "GHN", "TAIL", "VSS", "wu", "lh",
-              "unit width, L for half a step at ss")
+              "unit width; L 1.0 gave 0.29 LSB and L 0.8 gave 0.77 LSB at ss")
 
     # drive the gates, the half lines as weight 2 for their gate area
     x0, y0 = 4400, 0
