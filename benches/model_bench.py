@@ -281,12 +281,16 @@ def trim_run(folder, header, netlist, vdd, sources):
     """
     deck = folder / "model_trim.sp"
     deck.write_text(trim_bench.DECK.read_text().format(header=header, netlist=netlist, vdd=vdd,
-                                                       common=COMMON_MODE_V,
+                                                       common=COMMON_MODE_V, rail=trim_bench.RAIL_V,
                                                        delay=trim_bench.CLOCK_DELAY_S * 1e9,
                                                        period=trim_bench.PERIOD_S * 1e9))
     spice = Spice()
     spice.load(deck)
     bench = trim_bench.TrimBench(spice, vdd)
+
+    # bring VREF and both inputs to their kick level, as the trim bench does
+    for _ in range(trim_bench.WARM_UP_CYCLES):
+        bench.step(check=False)
 
     def trip(code, centre, width):
         bench.set_code(code)

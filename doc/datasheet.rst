@@ -53,7 +53,10 @@ once a cycle, within 1.1 ns of the rising edge. Each decision is made on
 the rail as it stood at that edge. The divider's two strings are bridged
 by MIM capacitors so that TAP follows a fast rail step within one clock.
 INN sits on REFN, a copy of TAP's network fed from VREF, so both inputs
-see the same source network.
+see the same source network. Each comparator input carries a 1 pF hold
+capacitor inside the mux switches, so the comparator's kick stays on that
+capacitor in both modes and the mismatch of the two modes' switches does
+not move the calibrated zero.
 
 Calibration runs once, after reset release. While CAL is high the mux
 puts both comparator inputs on VREF. The search first decides the sign at

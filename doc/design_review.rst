@@ -195,3 +195,80 @@ typical, and from runs of that slice. Their numbers follow the review.
        and VREF.
      - Rows startup_settle, startup_trip, startup_trip_rail, kickback_trip,
        rail_flags and rail_step.
+
+Cases from the review of the drawn slice
+----------------------------------------
+
+These findings came from a clean-clone CI run of the slice with its first
+drawn core (commit 96af94a), from its netlists and layout script, and from
+short runs of single mismatch samples and of copies of the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - Calibration and normal operation pass the comparator's kick through
+       different switch devices. At ss, sample 19 ends calibration at code
+       0 and trips at -7.3 mV in normal operation; swapping the TAP and
+       REFN switch devices moves it to +2.0 mV.
+     - blocks residual at ss and ff, residual_rail, kickback_trip
+     - A 1 pF MIM on each comparator input inside the mux switches; the
+       divider's upper MIM, its REFN copy and the VREF reservoir resized
+       for it.
+     - The four ss samples of ``doc/failures.rst`` ("Kick through the mode
+       switches") rerun before and after; the offset bench, 20 seeds at tt,
+       ss and ff, every run reading; the kickback bench.
+   * - 15
+     - The second stage and the latch PMOS, not the pair, set a pre-trim
+       sigma of 22.7 mV at ss, and ss samples start within 5 mV of the
+       44 mV trim range.
+     - blocks residual, trim range margin at ss
+     - Second stage 2 x 0.3 um; latch PMOS 6 x 0.15 um, since L 0.2 um
+       made the drawn core too slow; pair units 0.42 x 0.6 um, 60 a side.
+     - The offset bench's pre-trim sigma at tt, ss and ff; the model
+       bench's group table.
+   * - 16
+     - The drawn wiring costs about 170 uW and the pair's gate charge about
+       95 uW, so the slice draws 0.499 mW.
+     - blocks power
+     - A compact core of one row array (5,812 um2 in place of 38,838 um2),
+       0.6 um units and a clkbuf_2 for the core's clock. The slice still
+       draws more than 0.4 mW (``signoff/pending``).
+     - The power bench at tt; the core's area; delay and core_delay at ss.
+   * - 17
+     - The two trim rows stand 40 um apart, DIP and DIN wiring differ by
+       1.8 fF, and one guard ring holds the pair with the latch.
+     - weakens matching
+     - Trim rows of both signs side by side in the middle of a
+       common-centroid array that looks the same turned half a turn, in a
+       ring of its own apart from the comparator's.
+     - DIP and DIN extract to 30.73 fF each, equal to the attofarad; LVS.
+   * - 21
+     - The output latch is simulated with no wire loads, and FLAG at ss is
+       1.047 ns against 1.1 ns.
+     - margin of delay
+     - 8 fF on each route from the core and 2 fF on Q and QB, with the NOR
+       gates and the buffer widened for them.
+     - The delay bench at tt, ss and ff.
+   * - 22
+     - The trim bench drives the core through 100 Ohm and never sees the
+       calibration path, where the reach at ss was -59 and +34 mV.
+     - blocks trim_range in use, residual
+     - The trim bench reads the trim through the mux in calibration, with
+       the hold capacitors, VREF behind 1 kOhm and its input split across
+       both pins, since a source on one pin moves the common mode and tilts
+       the reach.
+     - The trim bench at tt, ss and ff (rows trim_range, trim_step,
+       trim_monotonic, half_branch).
+   * - 23
+     - The threshold follows a change of VREF only through the REFN network,
+       so it lags a 5 % step by several mV for hundreds of ns.
+     - user information
+     - The settling time is stated in the datasheet.
+     - ``benches/vref_step.sp`` (``make blocks``) at tt, ss and ff.

@@ -187,10 +187,31 @@ Three recorded attempts, all on the extracted core:
    within 0.15 LSB, and the trim rows at tt and ff, the offset bench and the
    slice benches were not run on it, so it was not taken.
 
-Power stays open at 0.499 mW. Halving the latch saves 28 uW and costs
+Power stayed open at 0.499 mW. Halving the latch saves 28 uW and costs
 0.24 ns at ss, and a smaller clock buffer saves 7 uW for 0.055 ns, so the
 delay rows leave little room. The larger lever is a shorter DIP and DIN
 (fewer or smaller units, with the trim range re-checked at ss).
+
+The compact core of "Compact core" below, with 0.6 um units and a
+clkbuf_2 for the core's clock, was the next set of attempts, all on the
+extracted core at tt (power bench):
+
+1. The sizes chosen on the schematic with estimated wiring (latch PMOS
+   5.4 x 0.2 um, latch tail 6 um, reset 2 um, 60 pair units): 0.421 mW,
+   but FLAG took 1.38 ns at ss against the 1.1 ns limit.
+2. The same with the latch PMOS at 4 x 0.15 um and its tail at 8 um:
+   0.421 mW, FLAG 1.15 ns at ss.
+3. Latch PMOS 6 x 0.15 um, tail 8 um, reset 3 um, tail NMOS 4 um, the
+   design: 0.453 mW with 60 units, FLAG 1.01 ns at ss.
+
+A breakdown of a run with 60 units and an 8 um latch PMOS (0.454 mW) put
+349 uW in the core, 48 uW in its clock buffer, 24 uW on RAIL and 33 uW in
+the logic and the rest. DIP and DIN, each about 30 fF of wiring and 35 fF
+of devices fully recharged every cycle, take about half of the core, and
+the crowbar current of the latch while DIP and DIN are still high much of
+the rest. Stopping the first stage once the latch has decided, or a core
+whose DIP and DIN swing less, is the next step; the sizes alone trade
+power against the 1.1 ns delay limit at ss.
 
 Charge moved onto TAP when CAL falls
 ------------------------------------
@@ -307,10 +328,7 @@ the search, as their kick level settles to the new source impedance.
 This explanation is drawn from the waveforms of the one rerun and the
 kickback bench; no run has yet isolated the kick.
 
-Not yet mended. The next step is to calibrate behind the same two
-networks that normal operation uses, or to stiffen both inputs during the
-integration phase, so that the calibrated zero holds in
-normal operation. The row stays in ``signoff/pending`` with these figures.
+Mended by the hold capacitors of "Kick through the mode switches" below.
 
 Trim transfer on the rail
 -------------------------
@@ -454,3 +472,142 @@ A 20 ps step in place of 10 ps in the slice and railstep benches was tried
 as well and dropped: the slice bench stopped at 410 ns with "timestep too
 small" at the RST_N source at tt and ss, and the railstep bench's
 inp_error_mv moved by 0.4 to 0.7 mV.
+
+Kick through the mode switches
+------------------------------
+
+The ss samples of "Calibrated zero apart from the normal-mode trip at ss"
+were rerun from their run folders with the comparator's zero read both
+ways at each sample's own final code. At code 0 sample 19 trips at
+-0.34 mV with both inputs on their VREF switches, -7.44 mV with INP on TAP
+and INN on REFN, -7.73 mV with TAP and REFN held by 100 Ohm behind the same
+switches, and +1.99 mV with the TAP and REFN switch devices swapped. INP and
+INN drop about 83 mV at the start of evaluation, and the mismatch of the
+two modes' switch devices turns that kick into an offset that calibration
+never sees.
+
+Fix: a 1 pF MIM (22.2 um) on each comparator input inside the switches,
+so that the kick stays on the capacitor. The gap between the normal-mode
+trip and the calibrated zero, same die:
+
+============  ==========  ==============  ============================
+ss sample     No hold     1 pF, 16 um     1 pF, 32 um switches (code)
+============  ==========  ==============  ============================
+7             -5.80 mV    -0.69 mV        -1.17 mV (+11)
+14            -5.90 mV    -0.92 mV        -1.47 mV (+13)
+18            +5.49 mV    +0.25 mV        +0.78 mV (-3)
+19            -6.59 mV    -0.35 mV        -0.59 mV (-1)
+============  ==========  ==============  ============================
+
+The switches were then widened from 16 to 32 um, because with 16 um INP
+lagged TAP by 12 mV at ss 2.5 ns after a rail step. The wider switches pass
+more of the kick back to TAP, REFN and VREF and the gap grew, but the
+residual of the four samples fell from 8.81, 7.08, 6.60 and 7.34 mV to
+1.39, 0.19, 0.33 and 0.34 mV. The divider's upper MIM and its REFN copy
+grew with the new load on TAP, and the VREF reservoir with them.
+
+Lopsided trim reach
+-------------------
+
+Read through the calibration path at ss on the nominal netlist with the
+input source on one pin only, codes +31 and -31 tripped at -59.0 and
++34.0 mV. At tt with the source on INN alone they trip at +65.6 and
+-42.5 mV, with a largest step of 2.69 mV. A source on one pin moves the
+input common mode by half its value, and the trim's input-referred size
+changes by about 1 % per mV of common mode, so the two ends differ.
+
+Fix: the trim bench splits its input, +d/2 in series with INP and -d/2 with
+INN, behind the mux's VREF switches and hold capacitors. At tt codes -31
+and +31 then trip at +48.4 and -50.4 mV.
+
+SEED string too weak for the hold capacitor
+-------------------------------------------
+
+With the hold capacitor on INP, the 4.2 kOhm SEED string left SEED about
+38 mV low at DONE with the rail at 1.98 V, because the capacitor takes its
+charge from SEED in the hand-over. Fix: units of W 8 and L 25 um, about
+1.1 kOhm, with the upper two shortened by the top switch's resistance and
+the top switch widened to 160 um. SEED sits within 1.4 mV of RAIL/2 at DC
+at tt, ss and ff for a rail of 1.62 to 1.98 V. The string draws about
+0.45 mA from RAIL, during calibration only.
+
+Rail search before INP followed the rail
+----------------------------------------
+
+With the hold capacitors the offset bench's search after DONE took its
+first decisions while INP was still about 10 mV from RAIL/2, and gave
+bracket midpoints that looked like figures. Fix: the bench holds the rail
+on its first code for four clocks after DONE before the search.
+
+Core sized on the schematic, slow once drawn
+--------------------------------------------
+
+The core was first sized on the schematic with estimated wiring (15 fF
+on DIP and DIN, 25 fF on TAIL, 20 fF on each trim line). The second stage
+grew to 2 x 0.3 um, the latch PMOS to 5.4 x 0.2 um, the latch NMOS to
+2 um, and the reset PMOS, latch tail and clock inverter shrank. That
+gave a pre-trim sigma of 6.35 mV at ss and a core delay of 0.530 ns at ss
+on the schematic. On the drawn core the same sizes took 1.02 ns at ss
+(``core_delay``), with FLAG at 1.38 ns, because the drawing adds 33 fF on
+DIP and DIN, 55 fF on TAIL, 13 fF on OUTP and OUTN and 10 fF on the latch
+tail. The latch tail then sagged to about 0.9 V, so the PMOS at L 0.2 um
+barely conducted at 1.62 V. Halving the second stage made it slower
+(1.24 ns), since the outputs are then released before DIP and DIN part.
+
+Fix, from ``signoff sim`` runs of scratch copies of the sheets on the
+drawn core at ss (FLAG from the delay bench, power from the power bench at
+tt):
+
+=====================================================  =========  =======
+Latch PMOS, latch tail, reset, clock inverter, tail     FLAG (ns)  Power
+=====================================================  =========  =======
+5.4 x 0.2, 6, 2, 1.5/1.1, 6                             1.38       0.421
+4 x 0.15, 8, 2, 1.5/1.1, 6                              1.15       0.421
+8 x 0.15, 12, 2, 1.5/1.1, 6                             1.10       0.454
+6 x 0.15, 10, 3, 2/1.5, 6                               1.04       0.457
+6 x 0.15, 8, 3, 2/1.5, 6                                1.04       0.449
+6 x 0.15, 10, 3, 2/1.5, 4                               1.00       0.462
+6 x 0.15, 8, 3, 2/1.5, 4                                1.01       0.453
+=====================================================  =========  =======
+
+The last row is the design. The reset PMOS at 2 um no longer reset the
+drawn DIP and DIN fully at ss, and a weaker tail lets TAIL fall more slowly,
+which costs power but speeds the output. The second stage stays at
+2 x 0.3 um, where it adds about 2.6 mV of offset at ss by the model.
+
+Compact core
+------------
+
+The core was redrawn as one array of rows, read from the netlists. Faults
+met on the way: netlist widths read as integers split a 6 um device into
+legs of 1 um (LVS); two channels of one name shorted OUTP and OUTN to VDD;
+the ``.param`` lines, which xschem writes after the devices, were read too
+late; a driver's ON track met a trim line end (GN0 shorted to GHN); and
+MIMs stood closer than 1.34 um to other metal3. The first symmetric
+drawing also decided 4 of 7 cycles at 1 mV the wrong way, because the
+latch's crossing gate tracks ran beside CLK on one side and CLKB on the
+other, 0.43 fF apart; shield tracks either side and mirrored risers
+match them within 0.01 fF. With 50 pair units a side DIP and DIN carry 30.7 fF of
+wiring each, equal to the attofarad, against about 15 fF aimed for: about
+17 to 20 fF of it is inside the unit rows, and 14 fF (with 60 units) to
+TAIL.
+
+Output latch with its wire loads
+--------------------------------
+
+With 8 fF on the routes from the core and 2 fF on Q and QB, the output
+latch took 0.50 to 0.72 ns at ss. Its NOR gates and buffer were widened,
+with both NOR gates equal so that OUTP and OUTN load the core alike
+(unequal loads gave the core a built-in offset and failed the 1 mV
+decisions). Taking FLAG from QB through one inverter, to save a NOR stage
+on the rising path, made FLAG slower at ss (1.117 against 1.096 ns), since
+QB's rise then leads FLAG's fall and carries the larger load.
+
+Reset PMOS and half branch with the shorter unit
+------------------------------------------------
+
+With the reset PMOS at 1.5 um, the trim steps at ss alternated between 0.7
+and 1.9 mV, as DIP and DIN were not fully reset. The half branch at L
+1.3 um gave 0.06 to 0.18 LSB with the 0.6 um unit; at L 1.0 um it gives
+0.43 to 0.48 LSB on the trim bench.
+

@@ -28,7 +28,7 @@ def corner(**changes):
 
 def test_core_sizes_come_from_the_sheets():
     core = kit.core()
-    assert core.pair_units == 48
+    assert core.pair_units == 50
     assert core.trim_units == 31
     assert core.unit_area == pytest.approx(0.42 * 0.6)
     assert core.half_area == pytest.approx(0.42 * 0.9)
@@ -40,7 +40,7 @@ def test_every_group_is_matched_in_the_sheets():
     for group in offset.GROUPS:
         dip, din = group.sides(devices)
         sizes[group.key] = (dip[0].model, dip[0].width, dip[0].length, len(dip))
-    assert sizes["input_pair"] == ("nfet_01v8_lvt", 0.42, 0.6, 48)
+    assert sizes["input_pair"] == ("nfet_01v8_lvt", 0.42, 0.6, 50)
     assert sizes["second_stage"] == ("nfet_01v8", 2, 0.3, 1)
     assert sizes["latch_pmos"] == ("pfet_01v8", 6, 0.15, 1)
     assert sizes["trim_units"][3] == 31
@@ -63,7 +63,7 @@ def test_pair_sigma_is_the_area_law():
     constant = kit.threshold_constant()
     devices = kit.devices()
     draws = {kit.DEVICE: kit.threshold_draw()}
-    assert offset.group_sigma(offset.PAIR, devices, draws) == pytest.approx(constant * math.sqrt(2 / (48 * 0.42 * 0.6)))
+    assert offset.group_sigma(offset.PAIR, devices, draws) == pytest.approx(constant * math.sqrt(2 / (50 * 0.42 * 0.6)))
 
 
 def test_offset_adds_groups_as_root_sum_of_squares():

@@ -118,8 +118,8 @@ OUTPUTS = {"OUTP", "OUTN"}
 # unit device and pair size
 # A 0.42 x 0.6 um unit keeps one unit's current sigma near 0.15 LSB at ss. Read through the mux in
 # calibration, 60 units a side gave an LSB of only 1.14 mV at ss on the drawn core (range 35 mV), and
-# 48 give about 1.49 mV there (range 46 mV) with the largest step at ff within 2.5 mV.
-UNIT_W, UNIT_L, PAIR_UNITS = 0.42, 0.6, 48
+# 48 gave 1.50 mV there (range 46.4 mV) but a largest step of 2.46 mV at ff; 50 share the margin.
+UNIT_W, UNIT_L, PAIR_UNITS = 0.42, 0.6, 50
 
 
 def comparator(path):

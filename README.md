@@ -74,7 +74,7 @@ The clean-clone CI run of commit f88a045 (`.ci/run` with CI=true and an empty HO
 
 ## Layout
 
-The core (comparator and trim array) is drawn by `layout/core.tcl`, a Magic script, and is DRC and LVS clean. The input pair is four rows of 26 unit fingers in the order INN, INP, INP, INN, so that both halves share the array's centroid, with a dummy at both ends of each row and a dummy row above and below. The trim units of each side fill a row of their own, each bit split about the row's centre, with a dummy at both ends. The NMOS group and each PMOS well are ringed by taps. The gate-line MIMs stand in a column beside the rows. The core is 38,838 um2 (a bounding box of 126 x 307 um), and every slice bench simulates its extraction with capacitance only.
+The core (comparator and trim array) is drawn by `layout/core.tcl`, a Magic script that reads every device's size and count from the netlists that xschem writes, and is DRC and LVS clean. The pair and the trim units form one array of eight rows, split left and right of a centre tap column: a dummy row, two pair rows, two trim rows that carry both signs side by side, two pair rows and a dummy row, with the halves ordered so that the array looks the same turned half a turn with DIP and DIN swapped. Every half row has a dummy at both ends, each bit's trim units are spread along the two trim rows, and TAIL runs along the middle of each row. DIP, DIN, TAIL, INP and INN leave the array on short spines at the centre. The array has a tap ring of its own, apart from the comparator's NMOS ring above it and the PMOS well above that. The gate drivers stand in ringed columns at both sides, with their kick and hold MIMs over their own rows and never over DIP or DIN. DIP and DIN carry 30.7 fF of wiring each, equal to the attofarad, and TAIL 49 fF. The core is 5,800 um2 (a bounding box of 95 x 61 um), and every slice bench simulates its extraction with capacitance only.
 
 ![Core layout](doc/core_layout.png)
 
