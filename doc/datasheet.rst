@@ -218,6 +218,49 @@ figures from the record in ``doc/yield.rst``.
 The rows that miss their limit are listed, with their causes, in
 ``signoff/pending`` and ``doc/failures.rst``.
 
+Design budgets
+--------------
+
+The blocks are sized against the budgets below. They are not limits of the
+specification, but the block benches (``make blocks``), the crossings
+(``make crossings``) and ``signoff/pending`` judge against them. Each holds at
+tt, 1.80 V and 27 C unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62
+
+   * - Block
+     - Budget
+   * - divider
+     - at most 35 uW (at least 93 kOhm in all); ratio error at most 0.2 %;
+       dTAP/dRAIL within 1 % of 0.5 at every corner; at least 2 pF on TAP
+   * - input_mux
+     - on-resistance times the pair's input capacitance at most 0.5 ns at
+       ss; kick on INP and INN at most 20 mV (estimate); trip point in
+       normal operation within 0.3 mV of the calibrated zero at codes 0 and
+       +-31 at every corner; INP - INN within 0.1 mV of the calibrated zero
+       two clocks after CAL falls
+   * - comparator
+     - at most 200 uW with the trim array and its wiring; clock to
+       OUTP/OUTN at most 0.55 ns at ss with 5 mV; pre-trim offset sigma at
+       most 10 mV at ss
+   * - trim_array
+     - LSB at least 1.36 mV at ss, about 1.6 mV at tt, at most 2.2 mV at
+       ff; half branch 0.5 +- 0.15 LSB; each gate line within 1 mV of its
+       level 3.75 ns after a code change at ss (the first counted decision);
+       trim reference time constant at most 5 ns
+   * - output_latch
+     - at most 25 uW; at most 0.45 ns of the delay at ss
+   * - cal_search
+     - at most 55 uW after DONE
+   * - slice
+     - power after DONE aimed at 0.30 mW; clock to FLAG at most 0.9 ns at
+       ss with 5 mV
+   * - core layout
+     - at most 6,000 um2; DIP and DIN each at most about 15 fF of wiring,
+       matched within 0.2 fF
+
 Curves
 ------
 
