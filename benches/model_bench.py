@@ -41,6 +41,9 @@ SHIFT_V = 20e-3
 CORE = "core"
 
 DELAY_DECK = Path(__file__).with_name("model.sp")
+# the trip points come from the core behind 100 Ohm, apart from the mux, whose shift sources
+# stopped the transient at its first step at ff when read through the calibration path
+TRIM_DECK = Path(__file__).with_name("model_trim.sp")
 BIAS_DECK = Path(__file__).with_name("model_bias.sp")
 
 
@@ -280,7 +283,7 @@ def trim_run(folder, header, netlist, vdd, sources):
     series gate source on the group's DIP side, which is the same as a lower threshold there.
     """
     deck = folder / "model_trim.sp"
-    deck.write_text(trim_bench.DECK.read_text().format(header=header, netlist=netlist, vdd=vdd,
+    deck.write_text(TRIM_DECK.read_text().format(header=header, netlist=netlist, vdd=vdd,
                                                        common=COMMON_MODE_V, rail=trim_bench.RAIL_V,
                                                        delay=trim_bench.CLOCK_DELAY_S * 1e9,
                                                        period=trim_bench.PERIOD_S * 1e9))

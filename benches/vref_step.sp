@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(CLKC) v(VREF_STEP) v(VREF_FINAL) v(INN_STEP) v(INN_FINAL)
-tran 20p 1020n
+tran 20p 1520n
 wrdata vref_step.txt v(CLKC) v(VREF_STEP) v(VREF_FINAL) v(INN_STEP) v(INN_FINAL)
 .endc
 .end

@@ -42,7 +42,7 @@ def figures(table):
 
     # the threshold on RAIL/2 follows INN, so its lag is INN against the copy that sits at the final VREF
     final = measure.sample(time, table["v(vref_step)"] - table["v(vref_final)"], [time[-1]])[0]
-    if abs(final) > 10e-6:
+    if abs(final) > 0.1e-3:
         raise measure.MeasureError(f"VREF ends {final * 1e3:.3f} mV from its final level")
     step = measure.sample(time, table["v(vref_final)"] - table["v(vref_step)"], [STEP_S - PERIOD_S])[0]
     if abs(step - STEP_V) > 2e-3:

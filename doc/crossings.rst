@@ -4,7 +4,7 @@ Crossings
 The corners of the specification pair slow devices with a low supply, cold,
 and high R and C, and fast devices with a high supply, hot, and low R and C.
 The crossings below pull those pairs apart, and each block's shortest bench is
-run there with the block rows of the plan. You can repeat every figure with
+run there with the design budgets of the datasheet. You can repeat every figure with
 ``make crossings`` (``benches/crossings.toml``). It is not part of CI.
 
 =============  =======  =======  ======  ======
@@ -95,7 +95,7 @@ ss_rc_low   0.371       0.337       17.8
 ==========  ==========  ==========  ==========
 
 Both delays stay within 0.45 ns. At ff_rc_high the latch draws 27.6 uW
-against its 25 uW budget, which is a budget of the plan at tt and is listed
+against its 25 uW design budget, which is set at tt and is listed
 here only.
 
 Core: LSB and trim gate settling
@@ -113,7 +113,7 @@ ff_rc_high  2.83        0.55          521
 ss_rc_low   3.23        1.00          301
 ==========  ==========  ============  ==========
 
-The LSB misses the plan's 2.2 mV at every crossing, and the half branch
+The LSB misses its 2.2 mV design budget at every crossing, and the half branch
 gives a whole LSB at ss_rc_low. The same bench misses 2.2 mV at ss (3.23 mV)
 and tt (2.80 mV) too. The gate-settling bench gives no figure at any
 crossing, because some gate line is still more than 1 mV from its level four

@@ -69,10 +69,13 @@ INP from a copy of RAIL/2 so that INP brings TAP's own level when it
 joins TAP. DONE then rises and the search's clock is stopped by a kit
 clock-gate cell.
 
-Hold RST_N low while VDD, RAIL and VREF come up. The benches release it
-150 ns after VDD. At that point REFN is still 1.2 to 1.4 mV from VREF and
-settling with a time constant of about 150 ns, so the minimum reset time
-for a trim within 0.1 mV is not yet stated.
+Hold RST_N low for at least 550 ns after VDD, RAIL and VREF are valid.
+REFN, INN's reference, sits behind about 34 kOhm and 4.4 pF, and it is
+still about 1 mV from VREF at 150 ns, where the benches release RST_N. The
+550 ns are an estimate from that error and the network's time constant of
+about 150 ns, for a trim within 0.1 mV of the settled one; no bench yet
+releases RST_N that late. For the same reason the threshold follows a
+change of VREF slowly, as the timing table states.
 
 Timing
 ------
@@ -92,14 +95,14 @@ Timing
      -
      - MHz
    * - Clock to FLAG, 5 mV overdrive, 20 fF
-     - 0.545
-     - 0.693
-     - 1.047
+     - 0.481
+     - 0.628
+     - 0.993
      - ns
    * - Clock to FLAG, 1 mV overdrive, 20 fF
-     - 0.625
-     - 0.832
-     - 2.004
+     - 0.524
+     - 0.707
+     - 1.256
      - ns
    * - Reset release to DONE
      - 44
@@ -111,6 +114,11 @@ Timing
      - 2
      -
      - rising edges
+   * - Threshold within 1 mV after a 5 % step of VREF
+     - 600
+     - 750
+     - not read
+     - ns
 
 Electrical characteristics
 --------------------------
@@ -119,11 +127,15 @@ Min and max are taken over the tt (1.80 V, 27 C), ss (1.62 V, 0 C, high R
 and C) and ff (1.98 V, 100 C, low R and C) corners, with 20 mismatch
 samples a corner for the offset figures. Every transistor figure below
 simulates the extracted core (comparator and trim array, capacitance
-only) with the divider, mux and output latch from their schematics and
-the logic as its routed netlist, in the clean-clone CI run of commit
-46d8345 (``.ci/run``); the run of commit f88a045 gave each of them again.
-Model figures come from the model bench of the same runs, and the yield
-figures from the record in ``doc/yield.rst``.
+only) with the divider, mux and output latch from their schematics. The
+slice, offset and startup benches run the search's RTL through
+co-simulation, and the power bench runs its routed netlist as kit cells.
+The figures come from the clean-clone CI run of commit 86785a9
+(``.ci/run``). The model figures come from ``signoff sim`` runs of the
+model bench at each corner on the same core, with its trip points read
+behind 100 Ohm. The threshold's settling after a VREF step comes from
+``benches/vref_step.sp`` (``make blocks``). The yield record of
+``doc/yield.rst`` has not been rerun on this core.
 
 .. list-table::
    :header-rows: 1
@@ -143,57 +155,57 @@ figures from the record in ``doc/yield.rst``.
      -
      - slice bench, every corner
    * - Residual offset after calibration, at the comparator input
-     -
-     - 2.07
-     - 8.81
+     - 1.16
+     - 1.16
+     - 1.98
      - mV
-     - worst of 20 samples; limit 2.5 mV, missed at ss and ff
+     - worst of 20 samples a corner, every run reading; min is the best corner
    * - Residual offset on RAIL/2 against VREF
-     -
-     - 4.14
-     - 10.0
+     - 1.79
+     - 1.79
+     - 2.41
      - mV
-     - worst of 20 samples; limit 2.5 mV, missed
+     - worst of 20 samples a corner; min is the best corner
    * - Trim range, smaller end
-     - 44.4
-     - 53.4
-     - 66.5
+     - 44.3
+     - 50.8
+     - 61.4
      - mV
-     - 100 Ohm drive
+     - read through the mux in calibration
    * - Largest trim step
-     - 1.71
-     - 2.01
-     - 2.46
+     - 1.69
+     - 1.93
+     - 2.33
      - mV
-     - 100 Ohm drive; no step the wrong way
+     - no step the wrong way
    * - Half-LSB branch
-     - 0.42
-     - 0.42
-     - 0.46
+     - 0.56
+     - 0.56
+     - 0.60
      - LSB
      - farther sign from 0.5 LSB
    * - Trip point after power-up and calibration, nominal die
-     - 0.39
-     - 0.48
-     - 1.08
+     - 0.15
+     - 0.15
+     - 2.03
      - mV
      - worst rail level of 1.62, 1.80 and 1.98 V
    * - Pre-trim offset sigma, transistors
-     - 15.4
-     - 16.9
-     - 22.7
+     - 10.9
+     - 12.2
+     - 13.3
      - mV
-     - 18 to 20 samples a corner; reported only
+     - 20 samples a corner; reported only
    * - Pre-trim offset sigma, model
-     - 15.1
-     - 15.2
-     - 16.0
+     - 8.8
+     - 9.1
+     - 9.4
      - mV
      - Pelgrom, every matched group referred to the input
    * - Input-referred noise of one decision
-     - 211
-     - 236
-     - 292
+     - 201
+     - 227
+     - 270
      - uV rms
      - model estimate from ``.noise`` of the core
    * - Residuals within 2.5 mV, model record
@@ -201,19 +213,20 @@ figures from the record in ``doc/yield.rst``.
      - 99.99
      - 100.00
      - %
-     - 10,000 dies a corner; every miss is a die beyond the trim range
+     - 10,000 dies a corner, recorded for the core before the compact
+       redesign and not rerun on this core
    * - Power after DONE, divider and logic included
      -
-     - 0.499
+     - 0.431
      -
      - mW
      - tt only; limit 0.4 mW, missed
    * - Core area (comparator and trim array)
      -
-     - 38,838
+     - 5,800
      -
      - um2
-     - drawn, 126 x 307 um
+     - drawn, 95 x 61 um
 
 The rows that miss their limit are listed, with their causes, in
 ``signoff/pending`` and ``doc/failures.rst``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the
+The architecture was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases by hand and with small numerical
 models. No circuit was simulated in the review, so each magnitude below is an
 estimate. Each finding is listed with the fix now in the design and the run
@@ -230,9 +230,10 @@ short runs of single mismatch samples and of copies of the extracted core.
        44 mV trim range.
      - blocks residual, trim range margin at ss
      - Second stage 2 x 0.3 um; latch PMOS 6 x 0.15 um, since L 0.2 um
-       made the drawn core too slow; pair units 0.42 x 0.6 um, 60 a side.
-     - The offset bench's pre-trim sigma at tt, ss and ff; the model
-       bench's group table.
+       made the drawn core too slow; pair units 0.42 x 0.6 um, 50 a side.
+     - The offset bench's pre-trim sigma at tt, ss and ff (12.2, 13.3 and
+       10.9 mV in the clean-clone CI run of commit 86785a9, above the 10 mV
+       design budget at ss); the model bench's group table.
    * - 16
      - The drawn wiring costs about 170 uW and the pair's gate charge about
        95 uW, so the slice draws 0.499 mW.

@@ -183,7 +183,7 @@ Three recorded attempts, all on the extracted core:
    ss, since the second stage's timing sets when the decision is taken.
 3. Pair and trim units both at L 0.5 um (half branch L 0.8 um, latch NMOS
    1.5 um): 0.422 mW, the trim rows met at ss, delay_core 0.606 ns at ss.
-   The unit is then 0.21 um2 against the plan's 0.4 um2 for a unit mismatch
+   The unit is then 0.21 um2 against the 0.4 um2 needed for a unit mismatch
    within 0.15 LSB, and the trim rows at tt and ff, the offset bench and the
    slice benches were not run on it, so it was not taken.
 
@@ -570,7 +570,8 @@ Latch PMOS, latch tail, reset, clock inverter, tail     FLAG (ns)  Power
 6 x 0.15, 8, 3, 2/1.5, 4                                1.01       0.453
 =====================================================  =========  =======
 
-The last row is the design. The reset PMOS at 2 um no longer reset the
+The last row, with the latch NMOS at 2 um and 50 pair units (see "Trim range
+through the calibration path at ss"), is the design. The reset PMOS at 2 um no longer reset the
 drawn DIP and DIN fully at ss, and a weaker tail lets TAIL fall more slowly,
 which costs power but speeds the output. The second stage stays at
 2 x 0.3 um, where it adds about 2.6 mV of offset at ss by the model.
@@ -609,5 +610,18 @@ Reset PMOS and half branch with the shorter unit
 With the reset PMOS at 1.5 um, the trim steps at ss alternated between 0.7
 and 1.9 mV, as DIP and DIN were not fully reset. The half branch at L
 1.3 um gave 0.06 to 0.18 LSB with the 0.6 um unit; at L 1.0 um it gives
-0.43 to 0.48 LSB on the trim bench.
+0.29 LSB at ss, and L 0.9 um was taken (see "Trim range through the calibration path at ss").
 
+
+Trim range through the calibration path at ss
+---------------------------------------------
+
+With 60 pair units a side, the trim bench through the mux in calibration
+read an LSB of only 1.14 mV at ss and a range of 35.3 mV against the 40 mV
+limit, and the half branch at L 1.0 um gave 0.29 LSB. With the latch NMOS at
+1 um the same bench stopped at tt with both outputs near 0.9 V at the
+read-out, a latch that had not resolved. Fix: 50 pair units (48 gave a
+range of 46.4 mV at ss but a largest step of 2.46 mV at ff), the half
+branch at L 0.9 um (L 0.8 um gave 0.77 LSB) and the latch NMOS at 2 um. The
+clean-clone CI run of commit 86785a9 gives a range of 44.3 mV at ss, a
+largest step of 2.33 mV at ff and a half branch of 0.56 to 0.60 LSB.

@@ -10,7 +10,7 @@ PERIOD = 2.5e-9
 VDD = 1.8
 
 
-def table(tau=150e-9, step=0.0425, ripple=3e-3, length=1020e-9):
+def table(tau=150e-9, step=0.0425, ripple=3e-3, length=1520e-9):
     """An INN that follows a VREF step with time constant tau, with clock-rate kickback on both copies."""
     time = np.arange(0, length, 10e-12)
     phase = np.mod(time - 0.2e-9, PERIOD)
@@ -44,7 +44,7 @@ def test_settling_time_follows_the_time_constant():
 
 def test_a_threshold_still_moving_at_the_end_fails():
     with pytest.raises(measure.MeasureError, match="still"):
-        vref_step_post.figures(table(tau=400e-9))
+        vref_step_post.figures(table(tau=600e-9))
 
 
 def test_a_missing_step_fails():

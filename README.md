@@ -27,11 +27,13 @@ CLK, RST_N ─────────────────[cal_search]──
 
 Hold RST_N low while VDD, RAIL and VREF come up. Calibration starts when RST_N is released, and DONE rises 44 clocks later. In the last six of them CAL is low and the code is final, while the mux charges INP from a copy of RAIL/2 so that INP brings TAP's own level when it joins TAP at DONE. FLAG is valid from the second rising edge after DONE.
 
-TAP and INN's reference REFN sit behind about 34 kOhm and 3.5 pF. The benches release RST_N 150 ns after VDD, when REFN is still 1.2 to 1.4 mV from VREF and settling with a time constant of about 150 ns, so the minimum reset time for a trim within 0.1 mV is not yet stated (see `signoff/pending`).
+Each comparator input carries a 1 pF hold capacitor inside the mux switches, so the comparator's kick stays on that capacitor in calibration and in normal operation alike, and calibration removes the offset that normal operation sees.
+
+TAP and INN's reference REFN sit behind about 34 kOhm and 4.4 pF. At 150 ns after VDD, where the benches release RST_N, REFN is still 0.75 mV (ss) to 1.25 mV (ff) from VREF and settles with a time constant of about 150 ns, so allow at least 550 ns from VDD and VREF valid to the release of RST_N for a trim within 0.1 mV of the settled one. That figure is an estimate from the startup bench's REFN error at 150 ns; no bench yet releases RST_N that late (see `signoff/pending`). The threshold follows a change of VREF through the same network: after a 5 % step of VREF it lags by up to 42 mV and comes within 1 mV after the time that the datasheet states.
 
 ## Results
 
-All figures below are from the clean-clone CI run of commit 46d8345 on 2026-12-25, and the run of commit f88a045 on 2026-12-26 gave each of them again (`.ci/run`, which ends with `signoff run signoff/foyer_trip.toml` and `signoff run signoff/core.toml`, both SIGNOFF OPEN). Every slice bench simulates the extracted core (capacitance only) with the divider, mux, output latch and logic from their schematics and netlists. The core's own delay row simulates the extracted core alone. Corners: tt is 1.80 V and 27 C, ss is 1.62 V and 0 C with high R and C, ff is 1.98 V and 100 C with low R and C. Mismatch rows use 20 fixed seeds at each corner.
+All figures below are from the clean-clone CI run of commit 86785a9 on 2026-12-26 (`.ci/run` with CI=true and an empty HOME, which ends with `signoff run signoff/core.toml` and `signoff run signoff/foyer_trip.toml`). Every slice bench simulates the extracted core (capacitance only) with the divider, mux, output latch and logic from their schematics and netlists. The core's own delay row simulates the extracted core alone. Corners: tt is 1.80 V and 27 C, ss is 1.62 V and 0 C with high R and C, ff is 1.98 V and 100 C with low R and C. Mismatch rows use 20 fixed seeds at each corner.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -39,28 +41,27 @@ All figures below are from the clean-clone CI run of commit 46d8345 on 2026-12-2
 | The same at typical alone (slice, flag_typical) | 0 | 0 of 82 | | | met |
 | Wrong flags against RAIL/2 and VREF through four rail steps (slice, own row) | 0 | 0 of 78 | 0 of 78 | 0 of 78 | met |
 | Wrong flags from one clock after 1 ns rail steps (railstep, own row) | 0 | 0 of 72 | 0 of 72 | 0 of 72 | met |
-| Clock to FLAG delay, 5 mV, 20 fF (delay) | at most 1.1 ns | 0.693 ns | 1.047 ns | 0.545 ns | met |
-| Clock to FLAG delay, 1 mV (delay, stretch) | at most 1.2 ns | 0.832 ns | 2.004 ns | 0.625 ns | missed at ss |
-| Clock to OUTP/OUTN, 5 mV, core alone (core_delay, signoff/core.toml) | plan: 0.55 ns | 0.451 ns | 0.685 ns | 0.368 ns | open at ss |
-| Residual offset after calibration, worst of those that read (offset) | at most 2.5 mV | 2.07 mV (19 of 20 read) | 8.81 mV | 3.13 mV (18 of 20 read) | open |
-| Residual offset, stretch (offset) | at most 1.5 mV | 2.07 mV | 8.81 mV | 3.13 mV | missed (stretch) |
-| Pre-trim offset sigma (offset, reported only) | none | 16.9 mV | 22.7 mV | 15.4 mV | no figure from signoff |
-| Residual on RAIL/2 against the reference (offset, own row) | at most 2.5 mV | 4.14 mV | 10.0 mV | 2.96 mV | open |
-| Trim range, smaller end (trim, 100 Ohm drive) | at least 40 mV | 53.4 mV | 44.4 mV | 66.5 mV | met |
-| Largest code step (trim, 100 Ohm drive) | at most 2.5 mV | 2.01 mV | 1.71 mV | 2.46 mV | met |
-| Wrong-way code steps (trim, 100 Ohm drive) | 0 | 0 | 0 | 0 | met |
-| Half branch, farther sign from 0.5 LSB (trim, own row) | 0.35 to 0.65 LSB | 0.42 | 0.44 | 0.46 | met |
-| Largest code step through the slice's networks (trim_slice, outside CI) | at most 2.5 mV | 3.04 mV | 4.83 mV | 3.49 mV | missed |
+| Clock to FLAG delay, 5 mV, 20 fF (delay) | at most 1.1 ns | 0.628 ns | 0.993 ns | 0.481 ns | met |
+| Clock to FLAG delay, 1 mV (delay, stretch) | at most 1.2 ns | 0.707 ns | 1.256 ns | 0.524 ns | missed at ss |
+| Clock to OUTP/OUTN, 5 mV, core alone (core_delay, signoff/core.toml) | design budget 0.55 ns | 0.431 ns | 0.702 ns | 0.330 ns | open at ss |
+| Residual offset after calibration, worst of 20 (offset) | at most 2.5 mV | 1.16 mV | 1.98 mV | 1.22 mV | met |
+| Residual offset, stretch (offset) | at most 1.5 mV | 1.16 mV | 1.98 mV | 1.22 mV | missed at ss (stretch) |
+| Pre-trim offset sigma (offset, reported only) | none | 12.2 mV | 13.3 mV | 10.9 mV | reported |
+| Residual on RAIL/2 against the reference (offset, own row) | at most 2.5 mV | 1.79 mV | 2.21 mV | 2.41 mV | met |
+| Trim range through the calibration path, smaller end (trim) | at least 40 mV | 50.8 mV | 44.3 mV | 61.4 mV | met |
+| Largest code step (trim) | at most 2.5 mV | 1.93 mV | 1.69 mV | 2.33 mV | met |
+| Wrong-way code steps (trim) | 0 | 0 | 0 | 0 | met |
+| Half branch, farther sign from 0.5 LSB (trim, own row) | 0.35 to 0.65 LSB | 0.56 | 0.60 | 0.58 | met |
 | Clocks from reset release to DONE (slice) | at most 64 | 44 | 44 | 44 | met |
-| Power after DONE, divider and logic included (power) | at most 0.4 mW | 0.499 mW | | | open |
-| Pre-trim read-out, TAP held 10 mV above VREF (stub, own row) | within 0.1 mV | 0.097 mV | | | met |
-| Trip after power-up and DONE, worst rail level, comparator input (startup, own row) | at most 2.5 mV | 0.48 mV | 1.08 mV | 0.45 mV | met |
-| The same on RAIL/2 (startup, own row) | at most 2.5 mV | 1.44 mV | 2.30 mV | 0.64 mV | met |
-| Overlap of the decisions after DONE, worst rail level (startup, own row) | at most 0.2 mV | 0.57 mV | 0.54 mV | 0.49 mV | open |
-| Nodes off their level at reset release, 150 ns (startup, own row) | at most 0.1 mV | 1.19 mV | 0.95 mV | 1.38 mV | open |
-| Normal-mode trip on RAIL/2 against the input's, codes +-31 (kickback, own row) | at most 0.3 mV | 4.25 mV | 2.61 mV | 5.96 mV | open |
-| Core area (signoff/core.toml) | none | 38,838 um2 | | | reported |
-| Model delay at 5 mV against the transistors (model) | at most 15 % | 0.12 % | 4.27 % | 0.05 % | met |
+| Power after DONE, divider and logic included (power) | at most 0.4 mW | 0.431 mW | | | open |
+| Pre-trim read-out, TAP held 10 mV above VREF (stub, own row) | within 0.1 mV | 0.029 mV | | | met |
+| Trip after power-up and DONE, worst rail level, comparator input (startup, own row) | at most 2.5 mV | 0.15 mV | 2.03 mV | 0.18 mV | met |
+| The same on RAIL/2 (startup, own row) | at most 2.5 mV | 1.69 mV | 0.76 mV | 1.51 mV | met |
+| Overlap of the decisions after DONE, worst rail level (startup, own row) | at most 0.2 mV | 2.13 mV | 2.50 mV | 1.74 mV | open |
+| Nodes off their level at reset release, 150 ns (startup, own row) | at most 0.1 mV | 0.98 mV | 0.74 mV | 1.22 mV | open |
+| Normal-mode trip on RAIL/2 against the input's, codes 0 and +-31 (kickback, own row) | at most 0.3 mV | not read | not read | not read | open |
+| Core area (signoff/core.toml) | none | 5,800 um2 | | | reported |
+| Model delay at 5 mV against the transistors (model) | at most 15 % | 0.08 % | 1.21 % | 0.33 % | met |
 | Failed checks of the logic bench (logic, RTL) | 0 | 0 | | | met |
 | Unknown outputs after reset in Icarus (logic, RTL) | 0 | 0 | | | met |
 | Clocks from reset release to DONE (logic, RTL) | at most 64 | 44 | | | met |
@@ -68,9 +69,9 @@ All figures below are from the clean-clone CI run of commit 46d8345 on 2026-12-2
 | Setup and hold slack at the slow corner, 5 % derate (flow) | at least 0 ns | 0.078 and 0.143 ns | | | met |
 | Setup and hold slack at the fast corner, 5 % derate (flow) | at least 0 ns | 0.909 and 0.111 ns | | | met |
 
-Every transistor figure is from the extracted core, the model row compares the model with the extracted core at each corner, the logic rows simulate the RTL, and the flow rows time the routed cal_search at the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. The trim_slice figures are from `make trim-slice` runs of commit 747d135, in which the divider's upper MIM was still 29.6 um, and it is not part of CI. Three offset runs give no figure because their decisions after DONE overlap by more than 0.2 mV (see `doc/failures.rst`), so signoff prints no pre-trim sigma; the sigmas in the table are taken over the runs that read (19, 20 and 18), from their post logs. What is open, and why, is in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the same figures with the model's and its curves, and `doc/yield.rst` the model's calibration-yield record.
+Every transistor figure is from the extracted core, the model row compares the model with the extracted core at each corner, the logic rows simulate the RTL, and the flow rows time the routed cal_search at the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. The trim rows read the trim through the mux in calibration, as the search applies it, with the input split across both pins. Every one of the 60 offset runs reads. The make targets outside CI (`make trim-slice`, `make crossings`, `make blocks`) have not been rerun on this core; their last figures are in `doc/crossings.rst` and `signoff/pending`. What is open, and why, is in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the same figures, and `doc/yield.rst` the model's calibration-yield record, which has not been rerun on this core.
 
-The clean-clone CI run of commit f88a045 (`.ci/run` with CI=true and an empty HOME, on 8 cores) took 1515 s and 151 minutes of user CPU, and gave every figure of the table as the run of 46d8345 did. The runs before it took 173 to 235 minutes with ngspice's default Sparse solver, the last of them over the 200 minutes that a 2-core machine allows; every CI bench now solves with KLU, which took 57 to 70 % of Sparse's CPU time in the runs timed (`doc/failures.rst`). By the run folders' times in the f88a045 run, the offset bench's 60 runs take about 72 minutes, the trim bench 16, the slice bench 11, the startup bench 11 and the kickback bench 10.
+The table was written from the run folders of that CI run before it had ended: the kickback bench, the planted faults and the CPU time were still to come, so their figures are not in the table. At ff the run's model bench stopped at its first time step ("timestep too small" at a shift source of the reset group) when it read the trip points through the calibration path. The model bench now reads them behind 100 Ohm, as it did before, and its ff figure (0.33 %) is from a `signoff sim signoff/foyer_trip.toml model --corner ff` run of that deck; the tt figure of that run (0.08 %) equals the CI run's. The CI run also listed residual_rail in `signoff/pending`, where nothing failed under it; the row is removed. The clean-clone CI run of commit f88a045 took 151 minutes of user CPU; since then the trim bench reads through the mux and the kickback bench settles 100 clocks after each code, which adds CPU time that has not been measured yet.
 
 ## Layout
 
