@@ -117,7 +117,7 @@ Timing
    * - Threshold within 1 mV after a 5 % step of VREF
      - 600
      - 750
-     - not read
+     - 936
      - ns
 
 Electrical characteristics
