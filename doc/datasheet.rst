@@ -32,14 +32,15 @@ Pins
      - 0.85 V reference, from a source of up to 1 kOhm
    * - CLK
      - in
-     - 400 MHz, 50 % duty. High is evaluation, low is reset.
+     - 400 MHz, 50 % duty. High is evaluation, low is reset. A clock
+       buffer in the slice derives the core's clock from it.
    * - RST_N
      - in
      - active low. Calibration starts when it is released.
    * - FLAG
      - out
-     - high when RAIL/2 was below VREF at the last rising edge; drives
-       20 fF
+     - high when the decision at the last rising edge found RAIL/2
+       below VREF; drives 20 fF
    * - DONE
      - out
      - high once the trim code is held
@@ -48,15 +49,23 @@ Operation
 ---------
 
 In normal operation the comparator decides while CLK is high, and an SR
-latch holds its decision through the next reset phase, so FLAG changes
-once a cycle, within 1.1 ns of the rising edge. Each decision is made on
-the rail as it stood at that edge. The divider's two strings are bridged
-by MIM capacitors so that TAP follows a fast rail step within one clock.
-INN sits on REFN, a copy of TAP's network fed from VREF, so both inputs
-see the same source network. Each comparator input carries a 1 pF hold
-capacitor inside the mux switches, so the comparator's kick stays on that
-capacitor in both modes and the mismatch of the two modes' switches does
-not move the calibrated zero.
+latch holds its decision through the next reset phase. FLAG changes once
+a cycle, within 1.1 ns of the rising edge of the core's clock, which the
+slice's clock buffer derives from CLK. From the CLK pin the buffer adds
+its own delay, which the timing table does not include, so allow for it
+when you time FLAG from CLK.
+
+The divider's two strings are bridged by MIM capacitors so that TAP
+follows a fast rail step within one clock. INN sits on REFN, a copy of
+TAP's network fed from VREF, so both inputs see the same source network.
+Each comparator input carries a 1 pF hold capacitor inside the mux
+switches, so the comparator's kick stays on that capacitor in both modes
+and the mismatch of the two modes' switches does not move the calibrated
+zero. Each decision is made on the rail as it stood shortly before that
+edge, because INP follows TAP through the mux switch and its hold
+capacitor. A fast rail step that ends just before an edge can be missed
+at that edge and is then flagged at the next one, within one clock of the
+step.
 
 Calibration runs once, after reset release. While CAL is high the mux
 puts both comparator inputs on VREF. The search first decides the sign at
@@ -69,13 +78,26 @@ INP from a copy of RAIL/2 so that INP brings TAP's own level when it
 joins TAP. DONE then rises and the search's clock is stopped by a kit
 clock-gate cell.
 
-Hold RST_N low for at least 550 ns after VDD, RAIL and VREF are valid.
-REFN, INN's reference, sits behind about 34 kOhm and 4.4 pF, and it is
-still about 1 mV from VREF at 150 ns, where the benches release RST_N. The
-550 ns are an estimate from that error and the network's time constant of
-about 150 ns, for a trim within 0.1 mV of the settled one; no bench yet
-releases RST_N that late. For the same reason the threshold follows a
-change of VREF slowly, as the timing table states.
+Hold RST_N low for at least 550 ns after VDD, RAIL and VREF are valid,
+with VREF valid before VDD comes up. REFN, INN's reference, sits behind
+about 34 kOhm and 4.4 pF, a time constant of about 150 ns. In the startup
+bench VREF is at 0.85 V from the operating point and only VDD ramps, and
+REFN is still about 1 mV from VREF at 150 ns, where the benches release
+RST_N. The 550 ns are an estimate from that error and the time constant,
+for a trim within 0.1 mV of the settled one; no bench yet releases RST_N
+that late.
+
+These 550 ns are enough only when VREF was valid, and REFN settled,
+before VDD came up. When VREF comes up with VDD, REFN starts from 0 V and
+is charged only through its string, because INN sits on VREF itself
+during calibration. In that case hold RST_N low for about nine time
+constants after VREF is valid (0.85 V down to 0.1 mV, about 1.35 us, an
+estimate that no bench has run). After a 550 ns reset, the time constant
+alone leaves REFN, and with it FLAG's threshold on RAIL/2, several
+millivolts off when DONE rises, so FLAG is not valid from the second
+rising edge after DONE. Because REFN follows VREF through the same
+network, the threshold also follows a change of VREF slowly, as the timing
+table states.
 
 Timing
 ------
@@ -94,12 +116,14 @@ Timing
      - 400
      -
      - MHz
-   * - Clock to FLAG, 5 mV overdrive, 20 fF
+   * - Clock to FLAG (core clock, after the clock buffer), 5 mV
+       overdrive, 20 fF
      - 0.481
      - 0.628
      - 0.993
      - ns
-   * - Clock to FLAG, 1 mV overdrive, 20 fF
+   * - Clock to FLAG (core clock, after the clock buffer), 1 mV
+       overdrive, 20 fF
      - 0.524
      - 0.707
      - 1.256
@@ -109,7 +133,7 @@ Timing
      - 44
      - 44
      - clocks
-   * - DONE to the first valid FLAG
+   * - DONE to the first valid FLAG, REFN settled at reset release
      -
      - 2
      -
@@ -268,8 +292,8 @@ tt, 1.80 V and 27 C unless a corner is named.
    * - cal_search
      - at most 55 uW after DONE
    * - slice
-     - power after DONE aimed at 0.30 mW; clock to FLAG at most 0.9 ns at
-       ss with 5 mV
+     - power after DONE aimed at 0.30 mW; core clock to FLAG at most
+       0.9 ns at ss with 5 mV
    * - core layout
      - at most 6,000 um2; DIP and DIN each at most about 15 fF of wiring,
        matched within 0.2 fF

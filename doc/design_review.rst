@@ -273,3 +273,10 @@ short runs of single mismatch samples and of copies of the extracted core.
      - user information
      - The settling time is stated in the datasheet.
      - ``benches/vref_step.sp`` (``make blocks``) at tt, ss and ff.
+   * - 24
+     - The documents timed FLAG from CLK, said each decision took the rail
+       at its edge, and gave a 550 ns reset that needs VREF settled before
+       VDD.
+     - user information
+     - Stated in the datasheet and README.
+     - None, documents only.

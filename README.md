@@ -18,18 +18,22 @@ CLK, RST_N ─────────────────[cal_search]──
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RAIL | analog in | rail under watch, 1.8 V nominal; feeds the divider only |
 | VREF | analog in | 0.85 V reference, from a source of up to 1 kOhm |
-| CLK | in | 400 MHz, 50% duty; high is evaluation, low is reset |
+| CLK | in | 400 MHz, 50% duty; high is evaluation, low is reset; a clock buffer in the slice derives the core's clock from it |
 | RST_N | in | active low; calibration starts when it is released |
-| FLAG | out | high when RAIL/2 < VREF at the last rising edge; drives 20 fF |
-| DONE | out | high once the trim code is held; FLAG is valid from the second rising edge after DONE |
+| FLAG | out | high when the decision at the last rising edge found RAIL/2 < VREF; drives 20 fF |
+| DONE | out | high once the trim code is held; FLAG is valid from the second rising edge after DONE when REFN had settled at reset release (see Using the slice) |
 
 ## Using the slice
 
-Hold RST_N low while VDD, RAIL and VREF come up. Calibration starts when RST_N is released, and DONE rises 44 clocks later. In the last six of them CAL is low and the code is final, while the mux charges INP from a copy of RAIL/2 so that INP brings TAP's own level when it joins TAP at DONE. FLAG is valid from the second rising edge after DONE.
+Hold RST_N low while VDD, RAIL and VREF come up. Calibration starts when RST_N is released, and DONE rises 44 clocks later. In the last six of them CAL is low and the code is final, while the mux charges INP from a copy of RAIL/2 so that INP brings TAP's own level when it joins TAP at DONE. FLAG is valid from the second rising edge after DONE, provided that REFN had settled when RST_N was released (below).
 
 Each comparator input carries a 1 pF hold capacitor inside the mux switches, so the comparator's kick stays on that capacitor in calibration and in normal operation alike, and calibration removes the offset that normal operation sees.
 
-TAP and INN's reference REFN sit behind about 34 kOhm and 4.4 pF. At 150 ns after VDD, where the benches release RST_N, REFN is still 0.75 mV (ss) to 1.25 mV (ff) from VREF and settles with a time constant of about 150 ns, so allow at least 550 ns from VDD and VREF valid to the release of RST_N for a trim within 0.1 mV of the settled one. That figure is an estimate from the startup bench's REFN error at 150 ns; no bench yet releases RST_N that late (see `signoff/pending`). The threshold follows a change of VREF through the same network: after a 5 % step of VREF it lags by up to 42 mV and comes within 1 mV after the time that the datasheet states.
+TAP and INN's reference REFN sit behind about 34 kOhm and 4.4 pF, a time constant of about 150 ns. In the startup bench VREF sits at 0.85 V from the operating point and only VDD ramps, so REFN starts near VREF. At 150 ns after VDD, where the benches release RST_N, REFN is then still 0.74 mV (ss) to 1.22 mV (ff) from VREF (results table), so allow at least 550 ns from VDD valid to the release of RST_N for a trim within 0.1 mV of the settled one. That figure is an estimate from the startup bench's REFN error at 150 ns; no bench yet releases RST_N that late (see `signoff/pending`).
+
+These 550 ns are enough only when VREF was valid, and REFN settled, before VDD came up. When VREF comes up with VDD, REFN starts from 0 V and is charged only through its string, because INN sits on VREF itself during calibration. In that case hold RST_N low for about nine time constants after VREF is valid (0.85 V down to 0.1 mV, about 1.35 us, an estimate from the time constant that no bench has run). After a 550 ns reset, the time constant alone leaves REFN, and with it FLAG's threshold on RAIL/2, several millivolts off when DONE rises, so FLAG is not valid from the second rising edge after DONE.
+
+The threshold follows a change of VREF through the same network: after a 5 % step of VREF it lags by up to 42 mV and comes within 1 mV after the time that the datasheet states.
 
 ## Results
 
@@ -41,8 +45,8 @@ All figures below are from the clean-clone CI run of commit 86785a9 on 2026-12-2
 | The same at typical alone (slice, flag_typical) | 0 | 0 of 82 | | | met |
 | Wrong flags against RAIL/2 and VREF through four rail steps (slice, own row) | 0 | 0 of 78 | 0 of 78 | 0 of 78 | met |
 | Wrong flags from one clock after 1 ns rail steps (railstep, own row) | 0 | 0 of 72 | 0 of 72 | 0 of 72 | met |
-| Clock to FLAG delay, 5 mV, 20 fF (delay) | at most 1.1 ns | 0.628 ns | 0.993 ns | 0.481 ns | met |
-| Clock to FLAG delay, 1 mV (delay, stretch) | at most 1.2 ns | 0.707 ns | 1.256 ns | 0.524 ns | missed at ss |
+| Clock to FLAG delay (core clock, after the clock buffer), 5 mV, 20 fF (delay) | at most 1.1 ns | 0.628 ns | 0.993 ns | 0.481 ns | met |
+| Clock to FLAG delay (core clock, after the clock buffer), 1 mV (delay, stretch) | at most 1.2 ns | 0.707 ns | 1.256 ns | 0.524 ns | missed at ss |
 | Clock to OUTP/OUTN, 5 mV, core alone (core_delay, signoff/core.toml) | design budget 0.55 ns | 0.431 ns | 0.702 ns | 0.330 ns | open at ss |
 | Residual offset after calibration, worst of 20 (offset) | at most 2.5 mV | 1.16 mV | 1.98 mV | 1.22 mV | met |
 | Residual offset, stretch (offset) | at most 1.5 mV | 1.16 mV | 1.98 mV | 1.22 mV | missed at ss (stretch) |
